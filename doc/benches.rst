@@ -1,0 +1,78 @@
+Benches
+=======
+
+Every bench is a plain ngspice deck in benches/ that includes the top level and the chip wrapper
+of benches/yamquad_chip.inc. The wrapper buffers each logic pin with two inverters of the kit,
+runs yq_ctrl from its RTL through d_cosim with Icarus, and drives the analog control lines
+through two more inverters. CLK is 1 MHz through 1 kOhm with 5 ns edges, and the outputs drive
+20 kOhm to 0.9 V. yamquad.measure reads each deck's waveform file and prints the figures.
+
+A bench that must run at a named frequency tunes itself. It runs a first stretch at a guessed
+ITUNE, stops, scales ITUNE by the wanted over the measured frequency, and resumes. EN falls and
+rises again after the stop, so the measured stretch starts the chip from standby at the tuned
+current. A reset between the stretches is not possible, because the Icarus image runs once a
+process.
+
+CPU times are single-thread user times at the typical corner, measured with eight to eleven runs
+sharing eight cores, from `signoff sim signoff/yamquad.toml BENCH --corner tt --samples 0` on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 20 18
+
+   * - Bench
+     - What it runs
+     - Figures
+     - CPU time
+   * - top
+     - 5 uA on divide-by-1 for 45 us from EN
+     - f_mhz, settle_cycles, vds_margin_mv
+     - 3 min 43 s
+   * - osc2m
+     - tuned to 2 MHz on divide-by-1, 130 us
+     - amp_ua, thd_pct, quad_err_deg, f_mhz
+     - 6 min 6 s
+   * - amp5m
+     - tuned to 5 MHz on divide-by-1, 68 us, with the supply current
+     - amp_ua, p_uw, f_khz
+     - 5 min 6 s
+   * - amp200k
+     - tuned to 200 kHz on divide-by-16, 982 us
+     - amp_ua, f_khz
+     - 14 min 37 s
+   * - amp10k
+     - tuned to 10 kHz on divide-by-64, 11.9 ms
+     - amp_ua, f_khz
+     - 9 min 53 s, ended after the tuning stretch
+   * - agcstep
+     - 5 uA on divide-by-1, ASTEP up at 40 us and down at 70 us
+     - overshoot_pct
+     - 9 min 1 s
+   * - openloop
+     - tuned with the loop on, then AGC_EN low, 108 us
+     - amp_ua
+     - 5 min 18 s
+   * - cells
+     - each all-pass cell alone at 2.8 uA, operating point and AC
+     - tau, gain and excess phase of each cell
+     - 8 s for 21 runs
+   * - modes
+     - start-up, divide-by-4 from 60 us to 300 us, AGC_EN low from 360 us to 420 us
+     - settle_cycles, amp_ua, VK range
+     - 20 min 41 s
+   * - recover
+     - EN, ITUNE and IREF each lost and returned
+     - settle_cycles, amp_ua, VK range
+     - 10 min 46 s
+
+The amp10k run ends after its tuning stretch at tt, because the core gives no 10 kHz cycles there.
+A whole run would be the longest, because the 1 MHz clock edges set the time step over 11.9 ms of
+simulated time. A tuned bench whose tuning stretch finds no oscillation quits at once, so that a
+dead corner costs only that stretch.
+
+The whole of .ci/run on a fresh clone of commit a502909 took 4165 s (69 minutes) on eight
+cores and ended SIGNOFF OPEN. That misses the 30-minute aim and the 60-minute limit. The longest
+paths were the 20 mismatch samples of osc2m, modes (about 21 minutes alone), and amp10k at
+ss_cold, which oscillates there after tuning (ITUNE 0.36 uA) and ran until signoff's 30-minute
+time-out without giving a figure.

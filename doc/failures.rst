@@ -1,0 +1,143 @@
+Design failures
+===============
+
+Each note gives a failure met while building the first cut, its cause and the fix that the
+design now carries. Runs are schematic runs at the typical corner.
+
+Core clipped instead of settling
+--------------------------------
+
+The first whole-circuit runs grew until the class-A core clipped. The cells carried large
+mirrors and loop devices whose nodes lag the state node, so each cell had more than 15 degrees
+of excess phase at its -3 dB point and the loop needed a larger gain swing than the steering
+pair gave. The loop devices and mirrors were shrunk and the steering pair widened. The lag is
+still there (DR12 in the design review) and must be budgeted when the devices grow for matching.
+
+Gain steering with the wrong sign
+---------------------------------
+
+The steering pair first took its current from the wrong side, so a rising VK lowered k and the
+amplitude loop had positive feedback. The pair now takes (0.3 I_B)(1 - tanh) back from a fixed
+1.3 I_B on the DK node, so VK above VKR raises k.
+
+Output stage out of headroom
+----------------------------
+
+With the forcing device of yq_out's input pair driven from XIN directly, the input node had too
+little headroom on the lowest range, where the shared source S1 rises to 0.45 V at 5 nA. The
+forcing device is now driven through a source follower that keeps XIN a V_GS above its gate.
+
+Preset too weak to reach its level
+----------------------------------
+
+The first preset sourced a current that tracked I_B onto the 24 pF of C_AGC and moved VK by
+only a few tens of millivolts within the hold. A follower with a tail taken from the reference
+replaced it.
+
+Detector read the core's DC shift as amplitude
+----------------------------------------------
+
+In the osc2m run the core stayed silent after HOLD released, with both outputs about 0.5 to
+1 uA off zero. Below k = 1 the DC point of the loop moves away from I_B (the fixed point of
+the two cells is 2h I_B / (1 + h^2) with h = 2k - 1), the rectifier reads that offset as
+amplitude, and the integrator stops. During HOLD the proportional path also read the offset of
+the quenched core and lifted VKR, and the preset, referred to a separate copy of the silent VKR,
+ended 60 mV below it. The preset follower now takes VKR itself through a 2:1 input pair, so VK
+starts n V_T ln 2 above VKR whatever VKR has reached, its tail is 4 IR so that it slews C_AGC
+within the hold, and the proportional path is off while HOLD is high. A dead core can still
+fall into the offset state. The modes and recover benches show whether it restarts, and a
+detector that ignores the DC shift is listed as pending.
+
+Rectifier built class AB
+------------------------
+
+The plan asks for a class-A full-wave rectifier. The first cut idles each diode and its copy at
+IQ = INR / 128 and conducts one side at a time, which is class AB. Its mean is within 3% of the
+ideal at the typical corner except at half amplitude on 10 kHz (3.0% high), from the rectifier
+alone. The choice stays open until the amp_10k and amp_200k rows are met.
+
+Controller image runs once a process
+------------------------------------
+
+The tuning pass first used alterparam and reset. After a reset the Icarus image of yq_ctrl in
+d_cosim refuses to run again ("This VVP simulation has already run and can not be reused"),
+and the controller's inputs come back as zero, so the second run had no controller. Every
+tuned bench now stops the transient at the end of the tuning stretch, alters ITUNE and resumes,
+and EN falls and rises again after the stop so that the chip restarts at the tuned current.
+
+Tuning formula inverted
+-----------------------
+
+The first tuned benches scaled ITUNE by the measured over the wanted frequency, and osc2m ran
+at 3.19 MHz. ITUNE is now scaled by the wanted over the measured frequency.
+
+Amplitude 16% low
+-----------------
+
+Once the core started, osc2m and amp5m settled at 0.84 uA at tt against 1 uA. The detector
+reference was set at 14/11 IREF, the ideal 4/pi of a perfect rectifier, and the rectifier and
+normalizer copies read low by about that much. One more unit in the reference mirror makes it
+16/11 IREF, and both benches now read 1.02 to 1.03 uA at tt. The error at 200 kHz and 10 kHz is
+not covered by this trim.
+
+Tuning stretch too short at the slow corners
+--------------------------------------------
+
+osc2m at ss_hot stopped with no frequency. The tuning stretch counted 40 rising zero crossings
+after 16 us within a 40 us stop, which needs more than 1.67 MHz, and the core runs slower there
+at the first-guess ITUNE. osc2m and openloop now count crossings 20 to 30 and amp5m crossings
+10 to 30. amp200k now reads its ten cycles later in a longer stretch, after the start
+transient, which took it from 228 kHz to 214 kHz. It still runs 7% high, because its amplitude
+has not settled when the cycles are read.
+
+Cells bench found no cell under signoff
+---------------------------------------
+
+The cells bench instanced yq_core_cell, which lived inside cells/yq_core.spice. signoff copies
+only the listed cells that a deck instances, so the run stopped at "unknown subckt". The cell
+now has its own file and is a listed cell.
+
+Standby operating point at ss_hot
+---------------------------------
+
+With EN low the controller opens every range switch, so I_B and every copy of it are zero and
+the tail and clamp nodes of yq_agc float between devices that are off. At ss_hot the first
+operating point of top, osc2m and amp5m failed with a singular matrix at the clamp reference
+diode and "timestep too small" at the clamp tail. That diode was 0.42 um wide and 20 um long,
+and a plain ngspice run at ss rejects the kit's bin for that size as fatal (Pclm below zero).
+The diode is now 8 um long like the VKR diode, at ten times the fixed current, which keeps VCLH
+n V_T ln 10 above a silent VKR as before. Every run also gives each node 1 TOhm to ground through
+ngspice's rshunt option, which moves the smallest bias current (1.6 nA) by under 0.1%. Defining
+the floating nodes in standby in the circuit itself is listed as pending.
+
+Core dies after the kick at ss_cold
+-----------------------------------
+
+At ss_cold the top bench showed a burst after the kick that decayed within two microseconds,
+and the outputs then sat 1.3 uA and 1.7 uA below zero. The operating point showed the cause.
+yq_out holds its input node XIN two gate-source drops above ground (the follower and the forcing
+device), which at ss_cold and 1.62 V put XIN at 1.53 V and left the core's output copy with
+0.09 V across it, in triode. The bias-restoring steering pair tried first (a second pair that
+adds 2 (I_B - I_K) to each cell's output) did not help, because the DC shift was not the cause,
+and was not kept. The forcing device is now four times wider and the follower is a low-V_T
+device (nfet_01v8_lvt), so top oscillates at ss_cold (7.95 MHz at 5 uA) and osc2m keeps its
+typical amplitude.
+
+Outputs drove the loads in standby
+----------------------------------
+
+With EN low the range switches are open and I_B is zero, but I_N still came from IREF, so each
+normalizer multiplied by I_N / I_B with nothing below it and drove about 25 uA into its load (tt,
+osc2m before EN). Each open phase of a range change did the same in spikes up to 30 uA. A NOR of
+the four range selects now opens the I_N reference and pulls the I_N copies off while no range is
+selected, which leaves 0.66 uA at the outputs in standby. A negative spike of about 25 uA is left
+at each enable, while I_B rises behind an I_N that is already on, and is listed as pending.
+
+Amplitude-loop overshoot
+------------------------
+
+agcstep overshoots 44.5% on the upward ASTEP step and 48.3% on the downward one at tt, against
+20%. Two attempts were run on agcstep at tt. Halving the integrator tail (zero at half the
+frequency) gave 18.2% and 38.0%. Doubling the proportional tail without its fixed part raised
+VKR so far that the core stopped. Neither was kept, because the slower integrator lengthens a
+settle count that already misses.

@@ -1,0 +1,140 @@
+// Range and hold sequencer of the yamquad oscillator.
+
+module yq_ctrl #(
+    parameter int HOLD_BASE = 8  // hold clocks on divide-by-1, times 4 for each range step
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       agc_en,
+    input  logic [1:0] range_sel,
+    output logic [3:0] rsel,
+    output logic       hold,
+    output logic       agc_on
+);
+
+    localparam int HOLD_MAX    = HOLD_BASE * 64;
+    localparam int COUNT_WIDTH = $clog2(HOLD_MAX);
+    localparam int OPEN_CLOCKS = 2;
+
+    typedef enum logic [1:0] {
+        STANDBY,
+        OPEN,
+        SETTLE,
+        RUN
+    } state_t;
+
+    logic [1:0]             reset_chain;
+    logic                   reset_n;
+    logic [1:0]             en_chain;
+    logic [1:0]             agc_chain;
+    logic [1:0]             range_chain [2];
+    logic                   en_sync;
+    logic                   agc_sync;
+    logic [1:0]             range_sync;
+    logic [1:0]             range_applied;
+    logic                   changed;
+    state_t                 state;
+    logic [COUNT_WIDTH-1:0] count;
+
+    function automatic logic [COUNT_WIDTH-1:0] hold_clocks(input logic [1:0] code);
+        hold_clocks = COUNT_WIDTH'((HOLD_BASE << (2 * code)) - 1);
+    endfunction
+
+    function automatic logic [3:0] one_hot(input logic [1:0] code);
+        one_hot = 4'b0001 << code;
+    endfunction
+
+    // RESET SYNCHRONIZER
+    // Reset asserts at once and is released on the clock, so that no flop sees a
+    // release close to an edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_chain <= 2'b00;
+        else        reset_chain <= {reset_chain[0], 1'b1};
+    end
+
+    assign reset_n = reset_chain[1];
+
+    // INPUT SYNCHRONIZERS
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            en_chain       <= 2'b00;
+            agc_chain      <= 2'b00;
+            range_chain[0] <= 2'b00;
+            range_chain[1] <= 2'b00;
+        end else begin
+            en_chain       <= {en_chain[0], en};
+            agc_chain      <= {agc_chain[0], agc_en};
+            range_chain[0] <= range_sel;
+            range_chain[1] <= range_chain[0];
+        end
+    end
+
+    assign en_sync    = en_chain[1];
+    assign agc_sync   = agc_chain[1];
+    assign range_sync = range_chain[1];
+
+    // A range code that settles over two clocks is seen as two changes, and the
+    // second one restarts the open phase with the final code.
+    assign changed = (range_sync != range_applied) || (agc_sync != agc_on);
+
+    // SEQUENCER
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state         <= STANDBY;
+            count         <= '0;
+            range_applied <= 2'b00;
+            rsel          <= 4'b0000;
+            hold          <= 1'b1;
+            agc_on        <= 1'b0;
+        end else begin
+            agc_on <= agc_sync;
+
+            if (!en_sync) begin
+                state         <= STANDBY;
+                count         <= '0;
+                range_applied <= range_sync;
+                rsel          <= 4'b0000;
+                hold          <= 1'b1;
+            end else if (state == STANDBY) begin
+                // Mirrors are already off in standby, so the open phase is skipped.
+                state         <= SETTLE;
+                count         <= hold_clocks(range_sync);
+                range_applied <= range_sync;
+                rsel          <= one_hot(range_sync);
+                hold          <= 1'b1;
+            end else if (changed) begin
+                state         <= OPEN;
+                count         <= COUNT_WIDTH'(OPEN_CLOCKS - 1);
+                range_applied <= range_sync;
+                rsel          <= 4'b0000;
+                hold          <= 1'b1;
+            end else begin
+                case (state)
+                    OPEN: begin
+                        if (count == '0) begin
+                            state <= SETTLE;
+                            count <= hold_clocks(range_applied);
+                            rsel  <= one_hot(range_applied);
+                        end else begin
+                            count <= count - 1'b1;
+                        end
+                    end
+                    SETTLE: begin
+                        if (count == '0) begin
+                            state <= RUN;
+                            hold  <= 1'b0;
+                        end else begin
+                            count <= count - 1'b1;
+                        end
+                    end
+                    default: begin
+                        state <= RUN;
+                        hold  <= 1'b0;
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule
