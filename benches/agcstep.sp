@@ -29,6 +29,7 @@ Rlq LQ MID 20k
 
 .control
 set num_threads=1
+* The largest time step is about a hundredth of the 120 ns period.
 tran 1n 100u 0 1n
 let iouti = i(Vli)
 let ioutq = i(Vlq)

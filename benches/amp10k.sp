@@ -37,7 +37,9 @@ save i(Vli) i(Vlq) v(EN) v(xchip.hold) v(ASTEP)
 * amplitude settles. The controller image runs once a process, so the run stops, takes the
 * new ITUNE and goes on.
 stop when time = 1300u
-tran 200n 11.9m 0 200n
+* The largest time step is a hundredth of the 100 us period, though the clock edges set it in
+* practice.
+tran 1u 11.9m 0 1u
 * A failed measure leaves the zero in place, and the run ends there.
 let tfirst = 0
 let tlast = 0

@@ -36,7 +36,8 @@ save i(Vli) i(Vlq) v(EN) v(xchip.hold) v(ASTEP)
 * The frequency is read late in the stretch, after the start-up transient. The controller image
 * runs once a process, so the run stops, takes the new ITUNE and goes on.
 stop when time = 340u
-tran 10n 982u 0 10n
+* The largest time step is a hundredth of the 5 us period.
+tran 50n 982u 0 50n
 * A failed measure leaves the zero in place, and the run ends there.
 let tfirst = 0
 let tlast = 0

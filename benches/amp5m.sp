@@ -35,7 +35,8 @@ save i(Vli) i(Vlq) i(Vdd) v(VDD) v(EN) v(xchip.hold) v(ASTEP)
 * TUNING STRETCH
 * The controller image runs once a process, so the run stops, takes the new ITUNE and goes on.
 stop when time = 30u
-tran 1n 68u 0 1n
+* The largest time step is a hundredth of the 200 ns period.
+tran 2n 68u 0 2n
 * A failed measure leaves the zero in place, and the run ends there.
 let tfirst = 0
 let tlast = 0

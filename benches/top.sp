@@ -32,10 +32,12 @@ save i(Vli) i(Vlq) v(EN) v(xchip.hold) v(ASTEP) v(VT)
 save v(xchip.xcore.xcore.dra) v(xchip.xcore.xcore.xa.sy) v(xchip.xcore.xcore.vca) v(xchip.xcore.xcore.xa.dk)
 save v(xchip.xcore.xcore.xa.so) v(xchip.xcore.xcore.comba) v(xchip.xcore.xcore.drb) v(xchip.xcore.xcore.xb.sy)
 save v(xchip.xcore.xcore.vcb) v(xchip.xcore.xcore.xb.dk) v(xchip.xcore.xcore.xb.so) v(xchip.xcore.xcore.combb)
+* The largest time step is about a hundredth of the 120 ns period.
 tran 1n 45u 0 1n
 
 * HEADROOM
-* Drain-source voltages of the translinear devices of both cells over the settled stretch.
+* Drain-source voltages of the translinear devices of both cells. The measure takes the least of
+* them once the amplitude has settled, and from the HOLD release, less 4 kT/q.
 let vds_qr_a = v(xchip.xcore.xcore.dra) - v(xchip.xcore.xcore.xa.sy)
 let vds_qy_a = v(xchip.xcore.xcore.vca) - v(xchip.xcore.xcore.xa.sy)
 let vds_qo2_a = v(xchip.xcore.xcore.xa.dk) - v(xchip.xcore.xcore.xa.so)
@@ -44,19 +46,7 @@ let vds_qr_b = v(xchip.xcore.xcore.drb) - v(xchip.xcore.xcore.xb.sy)
 let vds_qy_b = v(xchip.xcore.xcore.vcb) - v(xchip.xcore.xcore.xb.sy)
 let vds_qo2_b = v(xchip.xcore.xcore.xb.dk) - v(xchip.xcore.xcore.xb.so)
 let vds_qo1_b = v(xchip.xcore.xcore.combb) - v(xchip.xcore.xcore.xb.so)
-meas tran m1 min vds_qr_a from=25u to=45u
-meas tran m2 min vds_qy_a from=25u to=45u
-meas tran m3 min vds_qo2_a from=25u to=45u
-meas tran m4 min vds_qo1_a from=25u to=45u
-meas tran m5 min vds_qr_b from=25u to=45u
-meas tran m6 min vds_qy_b from=25u to=45u
-meas tran m7 min vds_qo2_b from=25u to=45u
-meas tran m8 min vds_qo1_b from=25u to=45u
-meas tran vt_avg avg v(VT) from=25u to=45u
-compose vds_each values $&m1 $&m2 $&m3 $&m4 $&m5 $&m6 $&m7 $&m8
-let vds_least = vecmin(vds_each)
-let vds_margin_mv = 1000 * (vds_least - 4 * vt_avg)
-echo "vds_margin_mv = $&vds_margin_mv"
+let vt = v(VT)
 
 let iouti = i(Vli)
 let ioutq = i(Vlq)
@@ -65,6 +55,6 @@ let hold = v(xchip.hold)
 let astep = v(ASTEP)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt iouti ioutq en hold astep
+wrdata waves.txt iouti ioutq en hold astep vt vds_qr_a vds_qy_a vds_qo2_a vds_qo1_a vds_qr_b vds_qy_b vds_qo2_b vds_qo1_b
 .endc
 .end

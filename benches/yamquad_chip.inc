@@ -21,23 +21,15 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 .subckt yamquad_chip VDD VSS ITUNE IREF IOUTI IOUTQ CLK RST_N EN RANGE0 RANGE1 AGC_EN ASTEP
 
 * INPUT BUFFERS
-XCLK_A CLK CLK_N VDD VSS yamquad_chip_inverter
-XCLK_B CLK_N CLK_BUF VDD VSS yamquad_chip_inverter
-XRST_A RST_N RST_P VDD VSS yamquad_chip_inverter
-XRST_B RST_P RST_N_BUF VDD VSS yamquad_chip_inverter
-XEN_A EN EN_N VDD VSS yamquad_chip_inverter
-XEN_B EN_N EN_BUF VDD VSS yamquad_chip_inverter
-XAGC_A AGC_EN AGC_EN_N VDD VSS yamquad_chip_inverter
-XAGC_B AGC_EN_N AGC_EN_BUF VDD VSS yamquad_chip_inverter
-XRANGE1_A RANGE1 RANGE1_N VDD VSS yamquad_chip_inverter
-XRANGE1_B RANGE1_N RANGE1_BUF VDD VSS yamquad_chip_inverter
-XRANGE0_A RANGE0 RANGE0_N VDD VSS yamquad_chip_inverter
-XRANGE0_B RANGE0_N RANGE0_BUF VDD VSS yamquad_chip_inverter
+* The controller's own pins go straight to its bridge, which reads them at 0.4 and 0.6 VDD. A
+* logic input of a few fF behind 1 kOhm would add only picoseconds to the 5 ns edges. A pair of
+* transistor inverters on CLK took 1.8 times the time points and 3.3 times the Newton iterations
+* over the first 200 us of amp10k. ASTEP drives switches of yq_agc and keeps its two inverters.
 XASTEP_A ASTEP ASTEP_N VDD VSS yamquad_chip_inverter
 XASTEP_B ASTEP_N ASTEP_BUF VDD VSS yamquad_chip_inverter
 
 * CONTROLLER
-ATO_LOGIC [CLK_BUF RST_N_BUF EN_BUF AGC_EN_BUF RANGE1_BUF RANGE0_BUF]
+ATO_LOGIC [CLK RST_N EN AGC_EN RANGE1 RANGE0]
 + [clk_d rst_n_d en_d agc_en_d range1_d range0_d] yamquad_chip_adc
 .model yamquad_chip_adc adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
 

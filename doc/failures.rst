@@ -141,3 +141,28 @@ agcstep overshoots 44.5% on the upward ASTEP step and 48.3% on the downward one 
 frequency) gave 18.2% and 38.0%. Doubling the proportional tail without its fixed part raised
 VKR so far that the core stopped. Neither was kept, because the slower integrator lengthens a
 settle count that already misses.
+
+CI took 69 minutes
+------------------
+
+The first whole run of .ci/run took 4165 s on eight cores against the 30-minute aim. Each deck
+stepped at most a 250th of its period, and the wrapper buffered CLK with two transistor inverters,
+whose switching at every clock edge took more time points and Newton iterations than the held
+core. The decks now step at most a hundredth of the period, and the controller's pins reach its
+bridge through 1 kOhm alone. At tt the figures moved by 1.5% or less, except top's settle count
+(228 to 181 cycles) and agcstep's overshoot (47% to 52%), which depend on where the loop's
+ringing crosses its band (doc/benches.rst).
+
+Headroom window caught a restart at ss_cold
+-------------------------------------------
+
+The top bench took the least V_DS of the translinear devices over a fixed 25 us to 45 us. At
+ss_cold the first start after the HOLD release dies within about 2 us, VK climbs for some 15 us,
+and the core starts again with a burst that takes the input device of cell A to 36 mV. With the
+earlier wrapper the burst fell 5 us later and its least V_DS happened to clear 4 kT/q by 0.5 mV;
+with the new one the margin read -58 mV, while the settled oscillation keeps 315 mV. The window
+measured the start-up, not the running stack. The measure now takes the least V_DS from the
+cycle where the amplitude has settled (the settle count's own point) to the end of the run, and
+prints the least from the HOLD release beside it as vds_margin_start_mv, which is negative at
+every corner (-170 mV at tt): the kick and the first cycles of every start drive the stack out
+of saturation, part of the start-up that the settle row lists.

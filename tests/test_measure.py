@@ -144,13 +144,22 @@ def test_amp_figures(tmp_path):
 
 # TOP
 
-def settling_case(tmp_path, envelope, cycles=150, frequency=5e6, enable_at=2e-6):
+VDS_NAMES = [f"vds_{device}_{cell}" for cell in "ab" for device in ("qr", "qy", "qo2", "qo1")]
+VT_27C = 0.025864
+
+
+def settling_case(tmp_path, envelope, cycles=150, frequency=5e6, enable_at=2e-6, release_at=4e-6,
+                  vds=None):
     period = 1 / frequency
     time = time_grid(enable_at + cycles * period, period, seed=3)
     running = np.clip((time - enable_at) / period, 0, None)
     wave = np.where(time > enable_at, envelope(running) * np.sin(2 * np.pi * running), 0.0)
     enable = np.where(time >= enable_at + 1e-9, 1.8, 0.0)
-    columns = {"time": time, "iouti": wave, "ioutq": 0.5 * wave, "en": enable}
+    hold = np.where(time >= release_at, 0.0, 1.8)
+    columns = {"time": time, "iouti": wave, "ioutq": 0.5 * wave, "en": enable, "hold": hold,
+               "vt": np.full_like(time, VT_27C)}
+    for index, name in enumerate(VDS_NAMES):
+        columns[name] = vds(time, index) if vds else np.full_like(time, 0.5 + 0.01 * index)
     return write_waves(tmp_path / "waves.txt", columns)
 
 
@@ -159,7 +168,7 @@ def test_top_settle_rising(tmp_path):
     tau = 20 / math.log(50)
     path = settling_case(tmp_path, lambda cycles: 1e-6 * (1 - np.exp(-cycles / tau)))
     figures = measured("top", path)
-    assert names(figures) == ["f_mhz", "settle_cycles"]
+    assert names(figures) == ["f_mhz", "settle_cycles", "vds_margin_mv", "vds_margin_start_mv"]
     assert values(figures, "f_mhz")[0] == pytest.approx(5.0, rel=1e-4)
     assert values(figures, "settle_cycles")[0] == pytest.approx(20.0, abs=0.3)
 
@@ -183,6 +192,53 @@ def test_top_needs_enable_edge(tmp_path):
     time = time_grid(40 / F2M, 1 / F2M)
     columns = {"time": time, "iouti": sine(time, F2M, 1e-6), "en": np.full_like(time, 1.8)}
     assert_fails("top", write_waves(tmp_path / "waves.txt", columns), "never switches")
+
+
+def vds_burst(dip_column, dip_at, level=0.3, dip=0.05):
+    """Every device at level + 10 mV steps, one column dipping to dip for 0.2 us at dip_at."""
+    def columns(time, index):
+        wave = np.full_like(time, level + 0.01 * index)
+        if index == dip_column:
+            wave[(time >= dip_at) & (time < dip_at + 0.2e-6)] = dip
+        return wave
+    return columns
+
+
+@pytest.mark.parametrize("dip_column", [0, 5])
+def test_top_headroom_after_settling(tmp_path, dip_column):
+    # settled 20 cycles after EN at 2 us (6 us at 5 MHz); a dip at 4.5 us falls inside the start
+    tau = 20 / math.log(50)
+    path = settling_case(tmp_path, lambda cycles: 1e-6 * (1 - np.exp(-cycles / tau)),
+                         vds=vds_burst(dip_column, 4.5e-6))
+    figures = measured("top", path)
+    assert values(figures, "vds_margin_mv")[0] == pytest.approx(1000 * (0.3 - 4 * VT_27C), abs=1e-3)
+    assert values(figures, "vds_margin_start_mv")[0] == pytest.approx(1000 * (0.05 - 4 * VT_27C), abs=1e-3)
+
+
+def test_top_headroom_dip_when_settled(tmp_path):
+    # a dip at 20 us, after the amplitude has settled, counts in both figures
+    tau = 20 / math.log(50)
+    path = settling_case(tmp_path, lambda cycles: 1e-6 * (1 - np.exp(-cycles / tau)),
+                         vds=vds_burst(7, 20e-6, dip=0.12))
+    figures = measured("top", path)
+    assert values(figures, "vds_margin_mv")[0] == pytest.approx(1000 * (0.12 - 4 * VT_27C), abs=1e-3)
+    assert values(figures, "vds_margin_start_mv")[0] == pytest.approx(1000 * (0.12 - 4 * VT_27C), abs=1e-3)
+
+
+def test_top_headroom_needs_every_device(tmp_path):
+    path = settling_case(tmp_path, lambda cycles: 1e-6 * np.ones_like(cycles))
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    drop = header.index("vds_qo1_b")
+    rows = [" ".join(field for number, field in enumerate(line.split()) if number != drop) for line in lines]
+    path.write_text("\n".join(rows) + "\n")
+    assert_fails("top", path, "no column 'vds_qo1_b'")
+
+
+def test_top_needs_hold_release(tmp_path):
+    # HOLD falls before EN rises, so no release follows the EN edge
+    path = settling_case(tmp_path, lambda cycles: 1e-6 * np.ones_like(cycles), release_at=1e-6)
+    assert_fails("top", path, "hold: no release after the EN edge")
 
 
 # AGCSTEP

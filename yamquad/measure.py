@@ -17,6 +17,7 @@ QUAD_CYCLES = 10
 SETTLE_BAND = 0.02
 MIN_STEP = 0.01            # of the initial amplitude, smallest amplitude step that is judged
 LOGIC_SWING_V = 0.5
+VDS_COLUMNS = tuple(f"vds_{device}_{cell}" for cell in "ab" for device in ("qr", "qy", "qo2", "qo1"))
 
 
 class WaveformError(Exception):
@@ -246,7 +247,8 @@ def logic_edges(time, signal, name, vdd):
 
 # KINDS
 
-def settle_cycles(cycles, enable_edge, frequency):
+def settled_time(cycles, enable_edge):
+    """Start of the first cycle after the EN edge from which every cycle stays in the settle band."""
     after = np.nonzero(cycles.edges[:-1] >= enable_edge)[0]
     if len(after) < FINAL_CYCLES:
         raise SignalError(f"{cycles.name}: {len(after)} cycles after the EN edge, {FINAL_CYCLES} needed")
@@ -258,8 +260,22 @@ def settle_cycles(cycles, enable_edge, frequency):
     if len(outside) and outside[-1] >= len(amplitudes) - LEVEL_CYCLES:
         raise SignalError(f"{cycles.name}: amplitude not within {SETTLE_BAND:.0%} of its final value "
                           f"for the last {LEVEL_CYCLES} cycles of the record")
-    settled = cycles.edges[after[outside[-1]] + 1] if len(outside) else cycles.edges[after[0]]
-    return (settled - enable_edge) * frequency
+    return cycles.edges[after[outside[-1]] + 1] if len(outside) else cycles.edges[after[0]]
+
+
+def settle_cycles(cycles, enable_edge, frequency):
+    return (settled_time(cycles, enable_edge) - enable_edge) * frequency
+
+
+def vds_margin_mv(waves, start):
+    """Least drain-source voltage of the translinear devices from start to the end, less 4 kT/q, in mV."""
+    time = waves.time()
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise SignalError(f"headroom: fewer than two time points after {start:.6g} s")
+    least = np.min([waves.column(name)[inside] for name in VDS_COLUMNS], axis=0)
+    thermal = time_mean(time, waves.column("vt"), start, time[-1])
+    return 1000 * (least.min() - 4 * thermal)
 
 
 def step_overshoot_pct(cycles, edge, following):
@@ -305,11 +321,21 @@ def measure(kind, waves, vdd=None):
         frequency = cycles.frequency()
         figures.append(("f_mhz", frequency / 1e6))
 
-        # An amplitude that never settles drops settle_cycles alone and fails the run.
+        # An amplitude that never settles drops settle_cycles and the headroom and fails the run.
+        enable = rising[-1]                                           # latest EN edge
+        _, released = logic_edges(time, waves.column("hold"), "hold", vdd)
+        released = released[released > enable]
+        if not len(released):
+            raise SignalError("hold: no release after the EN edge")
         try:
-            figures.append(("settle_cycles", settle_cycles(cycles, rising[-1], frequency)))  # latest EN edge
+            settled = settled_time(cycles, enable)
         except SignalError as error:
             return figures, error
+        figures.append(("settle_cycles", (settled - enable) * frequency))
+        # The headroom of the running oscillator is judged once its amplitude has settled; the
+        # start-up from the HOLD release, with any burst of the amplitude loop, is printed beside it.
+        figures.append(("vds_margin_mv", vds_margin_mv(waves, settled)))
+        figures.append(("vds_margin_start_mv", vds_margin_mv(waves, released[0])))
 
     elif kind in ("osc2m", "amp"):
         in_phase = Cycles(time, waves.column("iouti"), "iouti")
