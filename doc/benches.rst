@@ -76,13 +76,12 @@ schematic.
      - settle_cycles, amp_ua, VK range
      - 5 min 6 s
 
-The amp10k run ends after its tuning stretch at tt, because the core gives no 10 kHz cycles there.
-A whole run would be the longest, because the 1 MHz clock edges set the time step over 11.9 ms of
-simulated time. A tuned bench whose tuning stretch finds no oscillation quits at once, so that a
-dead corner costs only that stretch.
+The amp10k run ends after its tuning stretch at tt, ss_hot and ff_hot, because the core gives no
+10 kHz cycles there. At ss_cold it oscillates after tuning and runs the whole 11.9 ms: 1554 s of
+CPU alone, the longest run of CI, set by the 1 MHz clock edges. A tuned bench whose tuning
+stretch finds no oscillation quits at once, so that a dead corner costs only that stretch.
 
-The whole of .ci/run on a fresh clone of commit a502909 took 4165 s (69 minutes) on eight
-cores and ended SIGNOFF OPEN. That misses the 30-minute aim and the 60-minute limit. The longest
-paths were the 20 mismatch samples of osc2m, modes (about 21 minutes alone), and amp10k at
-ss_cold, which oscillates there after tuning (ITUNE 0.36 uA) and ran until signoff's 30-minute
-time-out without giving a figure.
+The whole of .ci/run on a fresh clone of commit 5a8a65d took 1683 s (28 minutes) on eight cores,
+ran 44 tests and ended SIGNOFF OPEN; the signoff run took 1662 s, and amp10k at ss_cold was the
+one run left in its last minutes. The first whole run, with the earlier wrapper and steps,
+took 4165 s (69 minutes), and amp10k at ss_cold then ran into signoff's 30-minute time-out.

@@ -30,9 +30,11 @@ otherwise.
    * - DR2
      - At ss_cold and 1.62 V a branch with a stacked device and body effect needs 1.7 to 2.0 V.
      - serious
-     - One V_GS per branch and sinks in moderate inversion. The top bench prints a smallest
-       V_DS of 478 mV above 4 V_T for the core's translinear devices at tt and 0.5 mV at
-       ss_cold, the worst corner, where the class-A core comes close to clipping.
+     - One V_GS per branch and sinks in moderate inversion. Once the amplitude has settled,
+       the top bench reads a smallest V_DS of 478 mV above 4 V_T for the core's translinear
+       devices at tt and 315 mV at ss_cold, the worst corner. From the HOLD release the least
+       is negative at every corner (vds_margin_start_mv), as the start drives the stack out of
+       saturation; that is listed under the settle row.
      - headroom row (top.vds_margin_mv) at every corner
    * - DR3
      - The cells' tau and low-pass gain are ratios of weak-inversion currents, so 0.8% match

@@ -166,3 +166,15 @@ cycle where the amplitude has settled (the settle count's own point) to the end 
 prints the least from the HOLD release beside it as vds_margin_start_mv, which is negative at
 every corner (-170 mV at tt): the kick and the first cycles of every start drive the stack out
 of saturation, part of the start-up that the settle row lists.
+
+Mismatch samples that stop after the start
+------------------------------------------
+
+In the CI run of commit 5a8a65d, 7 of the 20 mismatch samples of osc2m at tt gave no oscillation
+in the 40 us tuning stretch. Sample 4, rerun to 40 us, bursts after the HOLD release, stops within
+about 4 us, and then sits at a DC output of 0.45 uA while VK moves by 2 mV in 20 us: the
+rectifier reads the shifted DC point as amplitude, so the amplitude loop does not raise the gain
+(pending key detector_dc). The first seven samples all started with the earlier wrapper and
+steps, so whether a marginal sample starts depends on details of the run, not on a margin of the
+circuit. No fix is made yet; the start kick and the detector's DC reading are the causes to work
+on.

@@ -38,32 +38,38 @@ are not done yet. Everything that is not met or not built is listed in `signoff/
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with junction areas and wire
-loads), with yq_ctrl acting through d_cosim, from `signoff sim signoff/yamquad.toml BENCH
---corner CORNER --samples 0` on the netlists of this commit. The typical corner is tt, 1.8 V and
-27 C. The three other corners are ss_cold and ss_hot at 1.62 V and ff_hot at 1.98 V. No
-extracted layout exists yet.
+loads), with yq_ctrl acting through d_cosim, from `signoff run signoff/yamquad.toml` in .ci/run
+on a fresh clone of commit 5a8a65d (build/signoff/yamquad/spec/table.md). The typical corner is
+tt, 1.8 V and 27 C. The three other corners are ss_cold and ss_hot at 1.62 V and ff_hot at
+1.98 V. No extracted layout exists yet.
 
-| Row | Specification | Bench | tt | Other corners | Status |
+| Row | Specification | Bench | tt | ss_cold, ss_hot, ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.02 uA (I), 1.03 uA (Q) at 2.05 MHz | | met |
-| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.02 uA | 0.77 (ss_cold), 0.89 (ss_hot), 1.30 (ff_hot) | met |
+| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.02 uA (I), 1.03 uA (Q) at 2.04 MHz | | met |
+| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.02 uA | 0.77, 0.89, 1.30 uA | met |
 | f_top | at least 5 MHz at 5 uA | top | 8.37 MHz | 7.95, 6.88, 8.52 MHz | met |
 | power | at most 320 uW at 5 MHz, tt | amp5m | 208 uW | | met |
-| headroom | V_DS margin at least 0 | top | 478 mV | 0.5, 387, 433 mV | met, 0.5 mV at ss_cold |
-| amp_5m | 0.9 to 1.1 uA | amp5m | 1.03 uA at 4.98 MHz | 0.77, 0.94, 1.34 uA | missed at ss_cold and ff_hot |
-| amp_200k | 0.9 to 1.1 uA | amp200k | 2.24 uA at 214 kHz | | missed |
-| amp_10k | 0.9 to 1.1 uA | amp10k | no 10 kHz oscillation | | missed |
-| thd | at most 1% | osc2m | 1.09% (I), 1.67% (Q) | 1.74, 1.50, 7.22% | missed |
-| quad_err | at most 2 degrees | osc2m | 3.24 degrees | 1.21, 2.23, 5.88 degrees | missed |
-| settle | at most 100 cycles from EN | top | 228 cycles | 311, 243, 220 cycles | missed |
-| agc_stability | at most 20% overshoot | agcstep | 47.1% | | missed |
+| headroom | V_DS margin at least 0 | top | 478 mV | 315, 387, 434 mV | met, once settled |
+| amp_5m | 0.9 to 1.1 uA | amp5m | 1.01 to 1.02 uA at 4.97 MHz | 0.79, 0.93, 1.31 uA | missed at ss_cold and ff_hot |
+| amp_200k | 0.9 to 1.1 uA | amp200k | 2.21 uA at 215 kHz | 1.10, 1.13, 5.79 uA | missed |
+| amp_10k | 0.9 to 1.1 uA | amp10k | no 10 kHz oscillation | 1.83 uA at 12.8 kHz, none, none | missed |
+| thd | at most 1% | osc2m | 1.09% (I), 1.65% (Q) | 1.72, 1.49, 7.25% | missed |
+| quad_err | at most 2 degrees | osc2m | 3.25 degrees | 1.22, 2.23, 5.88 degrees | missed |
+| quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | 7 samples without oscillation, the rest 0.59 to 17.7 degrees | | missed |
+| settle | at most 100 cycles from EN | top | 181 cycles | 290, 214, 171 cycles | missed |
+| agc_stability | at most 20% overshoot | agcstep | 52.2% | 84.5, 47.4, 46.6% | missed |
 | f_top_stretch | 10 MHz (stretch), tt | top | 8.37 MHz | | printed |
+
+The headroom row takes the least V_DS of the core's translinear devices once the amplitude has
+settled. From the HOLD release, start-up included, the least margin is negative at every corner
+(-170 mV at tt, vds_margin_start_mv), because the kick and the first cycles of every start drive
+the stack out of saturation; this belongs to the start-up that the settle row lists.
 
 The project's own rows, at tt unless named: each cell's tau is 0.93 of n V_T C_MIM / I_B (cells),
 its excess phase 13.4 to 17.2 degrees over the four corners against 20, its low-pass gain 0.960
 against its feed-forward path, and over 20 samples the cells' tau and gain
 match have sigmas of 4.45% and 10.3% against 0.8% each. The recover bench restarts after EN,
-ITUNE and IREF are lost and return, at 1.00 to 1.08 uA within 74 to 109 cycles. The modes bench
+ITUNE and IREF are lost and return, at 1.00 to 1.07 uA within 74 to 109 cycles. The modes bench
 settles within 106 to 110 cycles after start-up, the return to divide-by-1 and AGC_EN, but not
 within 120 cycles after the change to divide-by-4.
 
