@@ -78,7 +78,7 @@ schematic.
 
 The amp10k run ends after its tuning stretch at tt, ss_hot and ff_hot, because the core gives no
 10 kHz cycles there. At ss_cold it oscillates after tuning and runs the whole 11.9 ms: 1554 s of
-CPU alone, the longest run of CI, set by the 1 MHz clock edges. A tuned bench whose tuning
+CPU in a separate run of that corner, the longest run of CI, set by the 1 MHz clock edges. A tuned bench whose tuning
 stretch finds no oscillation quits at once, so that a dead corner costs only that stretch.
 
 The whole of .ci/run on a fresh clone of commit 5a8a65d took 1683 s (28 minutes) on eight cores,

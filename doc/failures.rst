@@ -178,3 +178,24 @@ rectifier reads the shifted DC point as amplitude, so the amplitude loop does no
 steps, so whether a marginal sample starts depends on details of the run, not on a margin of the
 circuit. No fix is made yet; the start kick and the detector's DC reading are the causes to work
 on.
+
+Narrower forcing device for headroom
+------------------------------------
+
+While the headroom window still caught the restart burst at ss_cold, a narrower XQF1 (the device
+that forces the input current through XQR1) was tried, to lift each cell's input node DR by a few
+tens of mV. Three sizes were run (w=3 and w=2 at l=0.5, w=3 at l=1). The cells bench read a lower
+low-pass gain at tt (0.943 and 0.929 at w=3 and w=2, against 0.960), 0.86 to 0.88 at ss_cold,
+the long device raised the excess phase to 21.4 degrees at ff_hot, and top at ss_cold gave fewer
+than 10 cycles with all three. The loop gain at ss_cold appears to have no margin for a smaller
+forcing device, so XQF1 stays at w=6 l=0.5; the headroom was a fault of the window (see above).
+
+amp10k misses 10 kHz at ss_cold
+-------------------------------
+
+At ss_cold the tuning stretch reads 9.2 kHz between 707 us and 1034 us, from about 190 us after the
+HOLD release at 517 us, while the output is still clipped (-2.5 to +1.9 uA). After the retune the
+clipped output decays over milliseconds and the frequency drifts up to 12.8 kHz at the end of the
+run, where the amplitude is read (1.80 to 1.83 uA). The tuning reads the frequency of a core that
+has not settled. No fix is made yet: the settling of the amplitude loop on the slow ranges is the
+cause, and a longer tuning stretch would only hide it at a large CPU cost.

@@ -41,18 +41,19 @@ Every figure below comes from the schematic (transistor netlists with junction a
 loads), with yq_ctrl acting through d_cosim, from `signoff run signoff/yamquad.toml` in .ci/run
 on a fresh clone of commit 5a8a65d (build/signoff/yamquad/spec/table.md). The typical corner is
 tt, 1.8 V and 27 C. The three other corners are ss_cold and ss_hot at 1.62 V and ff_hot at
-1.98 V. No extracted layout exists yet.
+1.98 V. No extracted layout exists yet. Amplitudes are given as the range of the two phases, and
+the other rows as the worst value at each corner.
 
 | Row | Specification | Bench | tt | ss_cold, ss_hot, ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.02 uA (I), 1.03 uA (Q) at 2.04 MHz | | met |
-| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.02 uA | 0.77, 0.89, 1.30 uA | met |
+| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.02 to 1.03 uA | 0.77 to 0.78, 0.89 to 0.90, 1.30 to 1.31 uA | met |
 | f_top | at least 5 MHz at 5 uA | top | 8.37 MHz | 7.95, 6.88, 8.52 MHz | met |
 | power | at most 320 uW at 5 MHz, tt | amp5m | 208 uW | | met |
 | headroom | V_DS margin at least 0 | top | 478 mV | 315, 387, 434 mV | met, once settled |
-| amp_5m | 0.9 to 1.1 uA | amp5m | 1.01 to 1.02 uA at 4.97 MHz | 0.79, 0.93, 1.31 uA | missed at ss_cold and ff_hot |
-| amp_200k | 0.9 to 1.1 uA | amp200k | 2.21 uA at 215 kHz | 1.10, 1.13, 5.79 uA | missed |
-| amp_10k | 0.9 to 1.1 uA | amp10k | no 10 kHz oscillation | 1.83 uA at 12.8 kHz, none, none | missed |
+| amp_5m | 0.9 to 1.1 uA | amp5m | 1.01 to 1.02 uA at 4.97 MHz | 0.79, 0.93 to 0.95, 1.31 uA | missed at ss_cold and ff_hot |
+| amp_200k | 0.9 to 1.1 uA | amp200k | 2.15 to 2.21 uA at 215 kHz | 1.10, 1.13, 5.69 to 5.79 uA | missed |
+| amp_10k | 0.9 to 1.1 uA | amp10k | no 10 kHz oscillation | 1.80 to 1.83 uA at 12.8 kHz, none, none | missed |
 | thd | at most 1% | osc2m | 1.09% (I), 1.65% (Q) | 1.72, 1.49, 7.25% | missed |
 | quad_err | at most 2 degrees | osc2m | 3.25 degrees | 1.22, 2.23, 5.88 degrees | missed |
 | quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | 7 samples without oscillation, the rest 0.59 to 17.7 degrees | | missed |
