@@ -4,9 +4,18 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 COSIM := build/cosim
 
-.PHONY: all cosim test main signoff clean
+.PHONY: all setup cosim test main signoff clean
 
 all: cosim
+
+# PYTHON PACKAGES
+# The measurement and the tests import these, so every target that runs them installs them first.
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 # CONTROLLER IMAGE
 # d_cosim loads the image from the run folder, so its model card carries the absolute path.
@@ -21,15 +30,15 @@ $(COSIM)/yq_ctrl_cosim.inc: $(COSIM)/yq_ctrl_cosim.vvp
 		"$(abspath $<)" > $@
 
 # TESTS
-test: cosim
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
 # The whole circuit at the typical corner: frequency, amplitude, THD and quadrature at 2 MHz.
-main: cosim
+main: setup cosim
 	signoff sim signoff/yamquad.toml osc2m --corner tt --samples 0
 
-signoff: cosim
+signoff: setup cosim
 	signoff run signoff/yamquad.toml
 
 clean:

@@ -21,17 +21,30 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 .subckt yamquad_chip VDD VSS ITUNE IREF IOUTI IOUTQ CLK RST_N EN RANGE0 RANGE1 AGC_EN ASTEP
 
 * INPUT BUFFERS
-* The controller's own pins go straight to its bridge, which reads them at 0.4 and 0.6 VDD. A
-* logic input of a few fF behind 1 kOhm would add only picoseconds to the 5 ns edges. A pair of
-* transistor inverters on CLK took 1.8 times the time points and 3.3 times the Newton iterations
-* over the first 200 us of amp10k. ASTEP drives switches of yq_agc and keeps its two inverters.
+* The controller's own pins go straight to its bridge. A logic input of a few fF behind 1 kOhm
+* would add only picoseconds to the 5 ns edges, and a pair of transistor inverters on CLK took
+* 1.8 times the time points and 3.3 times the Newton iterations over the first 200 us of amp10k.
+* ASTEP drives switches of yq_agc and keeps its two inverters.
 XASTEP_A ASTEP ASTEP_N VDD VSS yamquad_chip_inverter
 XASTEP_B ASTEP_N ASTEP_BUF VDD VSS yamquad_chip_inverter
 
 * CONTROLLER
+Xctrl VDD VSS CLK RST_N EN AGC_EN RANGE1 RANGE0 RSEL0 RSEL1 RSEL2 RSEL3 HOLD AGC_ON yamquad_controller
+
+* ANALOG TOP
+Xcore VDD VSS ITUNE IREF IOUTI IOUTQ RSEL0 RSEL1 RSEL2 RSEL3 HOLD AGC_ON ASTEP_BUF yamquad
+
+.ends yamquad_chip
+
+.subckt yamquad_controller VDD VSS CLK RST_N EN AGC_EN RANGE1 RANGE0 RSEL0 RSEL1 RSEL2 RSEL3 HOLD AGC_ON
+
+* BRIDGES
+* One threshold at VDD/2. A bridge with a band between in_low and in_high passes UNKNOWN while
+* an edge is inside it, and Icarus counts 0 to x and x to 1 as two rising edges, so a clock
+* edge resolved in the band clocked the controller twice.
 ATO_LOGIC [CLK RST_N EN AGC_EN RANGE1 RANGE0]
 + [clk_d rst_n_d en_d agc_en_d range1_d range0_d] yamquad_chip_adc
-.model yamquad_chip_adc adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
+.model yamquad_chip_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 
 * The leftmost node of each list is the top bit of the wrapper's vector.
 ACTRL [clk_d rst_n_d en_d agc_en_d range1_d range0_d]
@@ -58,7 +71,4 @@ XHOLD_B HOLD_N HOLD VDD VSS yamquad_chip_inverter
 XAGC_ON_A AGC_ON_DAC AGC_ON_N VDD VSS yamquad_chip_inverter
 XAGC_ON_B AGC_ON_N AGC_ON VDD VSS yamquad_chip_inverter
 
-* ANALOG TOP
-Xcore VDD VSS ITUNE IREF IOUTI IOUTQ RSEL0 RSEL1 RSEL2 RSEL3 HOLD AGC_ON ASTEP_BUF yamquad
-
-.ends yamquad_chip
+.ends yamquad_controller

@@ -1,7 +1,7 @@
 // Range and hold sequencer of the yamquad oscillator.
 
 module yq_ctrl #(
-    parameter int HOLD_BASE = 8  // hold clocks on divide-by-1, times 4 for each range step
+    parameter int OPEN_CLOCKS = 2  // clocks with every range switch open on a range change
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -13,14 +13,11 @@ module yq_ctrl #(
     output logic       agc_on
 );
 
-    localparam int HOLD_MAX    = HOLD_BASE * 64;
-    localparam int COUNT_WIDTH = $clog2(HOLD_MAX);
-    localparam int OPEN_CLOCKS = 2;
+    localparam int COUNT_WIDTH = $clog2(OPEN_CLOCKS + 1);
 
     typedef enum logic [1:0] {
         STANDBY,
         OPEN,
-        SETTLE,
         RUN
     } state_t;
 
@@ -36,10 +33,8 @@ module yq_ctrl #(
     logic                   changed;
     state_t                 state;
     logic [COUNT_WIDTH-1:0] count;
-
-    function automatic logic [COUNT_WIDTH-1:0] hold_clocks(input logic [1:0] code);
-        hold_clocks = COUNT_WIDTH'((HOLD_BASE << (2 * code)) - 1);
-    endfunction
+    logic [3:0]             rsel_q;
+    logic                   hold_q;
 
     function automatic logic [3:0] one_hot(input logic [1:0] code);
         one_hot = 4'b0001 << code;
@@ -79,62 +74,51 @@ module yq_ctrl #(
     assign changed = (range_sync != range_applied) || (agc_sync != agc_on);
 
     // SEQUENCER
+    // The core's hold after a start or a range change is timed in the circuit by a copy of
+    // I_B, so the sequencer only opens the range switches and drops the hold request.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state         <= STANDBY;
             count         <= '0;
             range_applied <= 2'b00;
-            rsel          <= 4'b0000;
-            hold          <= 1'b1;
+            rsel_q        <= 4'b0000;
+            hold_q        <= 1'b1;
             agc_on        <= 1'b0;
         end else begin
             agc_on <= agc_sync;
 
             if (!en_sync) begin
+                // Standby keeps the synchronized range ready for the EN edge.
                 state         <= STANDBY;
                 count         <= '0;
                 range_applied <= range_sync;
-                rsel          <= 4'b0000;
-                hold          <= 1'b1;
+                rsel_q        <= one_hot(range_sync);
+                hold_q        <= 1'b0;
             end else if (state == STANDBY) begin
-                // Mirrors are already off in standby, so the open phase is skipped.
-                state         <= SETTLE;
-                count         <= hold_clocks(range_sync);
-                range_applied <= range_sync;
-                rsel          <= one_hot(range_sync);
-                hold          <= 1'b1;
+                state <= RUN;
             end else if (changed) begin
                 state         <= OPEN;
                 count         <= COUNT_WIDTH'(OPEN_CLOCKS - 1);
                 range_applied <= range_sync;
-                rsel          <= 4'b0000;
-                hold          <= 1'b1;
-            end else begin
-                case (state)
-                    OPEN: begin
-                        if (count == '0) begin
-                            state <= SETTLE;
-                            count <= hold_clocks(range_applied);
-                            rsel  <= one_hot(range_applied);
-                        end else begin
-                            count <= count - 1'b1;
-                        end
-                    end
-                    SETTLE: begin
-                        if (count == '0) begin
-                            state <= RUN;
-                            hold  <= 1'b0;
-                        end else begin
-                            count <= count - 1'b1;
-                        end
-                    end
-                    default: begin
-                        state <= RUN;
-                        hold  <= 1'b0;
-                    end
-                endcase
+                rsel_q        <= 4'b0000;
+                hold_q        <= 1'b1;
+            end else if (state == OPEN) begin
+                if (count == '0) begin
+                    state  <= RUN;
+                    rsel_q <= one_hot(range_applied);
+                    hold_q <= 1'b0;
+                end else begin
+                    count <= count - 1'b1;
+                end
             end
         end
     end
+
+    // ENABLE PATH
+    // EN gates the outputs directly, so the bias starts at the EN edge instead of two
+    // synchronizer clocks and a state step later. The gated bits are registered, so only
+    // EN's own edges reach the pins.
+    assign rsel = en ? rsel_q : 4'b0000;
+    assign hold = !en || hold_q;
 
 endmodule
