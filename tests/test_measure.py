@@ -72,6 +72,10 @@ def sine(time, frequency, amplitude, phase_deg=0.0, offset=0.0):
     return offset + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase_deg))
 
 
+def enable(time, at):
+    return np.where(time >= at, 1.8, 0.0)
+
+
 def distorted(time, frequency, amplitude, second, third, offset=0.0):
     angle = 2 * np.pi * frequency * time
     return offset + amplitude * (np.sin(angle) + second * np.sin(2 * angle + 0.4)
@@ -92,8 +96,10 @@ THD_3_2 = 100 * math.sqrt(0.03 ** 2 + 0.02 ** 2)   # 3.606 %
 
 def test_ngspice_file_osc2m():
     figures = measured("osc2m", CASES / "ngspice45_quadrature.txt")
-    assert names(figures) == ["amp_ua", "amp_ua", "thd_pct", "thd_pct", "quad_err_deg", "f_mhz"]
+    assert names(figures) == ["amp_ua", "amp_ua", "dc_ua", "dc_ua", "start_peak_ua", "start_peak_ua",
+                              "thd_pct", "thd_pct", "quad_err_deg", "f_mhz"]
     assert values(figures, "amp_ua") == pytest.approx([1.0, 0.9], abs=2e-3)
+    assert values(figures, "dc_ua") == pytest.approx([0.0, 0.0], abs=2e-3)
     assert max(values(figures, "thd_pct")) < 0.01
     assert values(figures, "quad_err_deg")[0] == pytest.approx(2.0, abs=0.02)
     assert values(figures, "f_mhz")[0] == pytest.approx(2.0, rel=1e-4)
@@ -110,6 +116,7 @@ def test_osc2m_thd_amplitude_order(tmp_path, distorted_phase):
         columns = {"time": time, "iouti": rough, "ioutq": clean}
     else:
         columns = {"time": time, "iouti": clean, "ioutq": rough}
+    columns["en"] = enable(time, 0.5 / F2M)
     figures = measured("osc2m", write_waves(tmp_path / "waves.txt", columns))
 
     rough_peak = distorted_peak(1.0, 0.03, 0.02)
@@ -118,15 +125,42 @@ def test_osc2m_thd_amplitude_order(tmp_path, distorted_phase):
     assert values(figures, "amp_ua") == pytest.approx(expected_amp, abs=2e-3)
     assert values(figures, "thd_pct") == pytest.approx(expected_thd, abs=0.02)
     assert values(figures, "f_mhz")[0] == pytest.approx(2.0, rel=1e-4)
+    expected_dc = [0.3, -0.2] if distorted_phase == "iouti" else [-0.2, 0.3]
+    assert values(figures, "dc_ua") == pytest.approx(expected_dc, abs=2e-3)
 
 
 @pytest.mark.parametrize("phase, error", [(87, 3.0), (-93, 3.0), (93, 3.0), (-87, 3.0),
                                           (100, 10.0), (-75, 15.0), (90, 0.0), (180, 90.0)])
 def test_osc2m_quadrature_error(tmp_path, phase, error):
     time = time_grid(30 / F2M, 1 / F2M, seed=11)
-    columns = {"time": time, "iouti": sine(time, F2M, 1e-6), "ioutq": sine(time, F2M, 1e-6, phase)}
+    columns = {"time": time, "iouti": sine(time, F2M, 1e-6), "ioutq": sine(time, F2M, 1e-6, phase),
+               "en": enable(time, 0.5 / F2M)}
     figures = measured("osc2m", write_waves(tmp_path / "waves.txt", columns))
     assert values(figures, "quad_err_deg")[0] == pytest.approx(error, abs=0.05)
+
+
+@pytest.mark.parametrize("spiked", ["iouti", "ioutq"])
+def test_osc2m_start_peak_after_enable(tmp_path, spiked):
+    # a -20 uA spike before the EN edge is standby and ignored, a 3 uA one after it counts
+    time = time_grid(30 / F2M, 1 / F2M, seed=13)
+    columns = {"time": time, "iouti": sine(time, F2M, 1e-6), "ioutq": sine(time, F2M, 0.8e-6, 90),
+               "en": enable(time, 4 / F2M)}
+    columns[spiked] = columns[spiked].copy()
+    columns[spiked][np.argmin(np.abs(time - 2 / F2M))] = -20e-6
+    columns[spiked][np.argmin(np.abs(time - 6 / F2M))] = 3e-6
+    figures = measured("osc2m", write_waves(tmp_path / "waves.txt", columns))
+    expected = [3.0, 0.8] if spiked == "iouti" else [1.0, 3.0]
+    assert values(figures, "start_peak_ua") == pytest.approx(expected, abs=2e-3)
+
+
+def test_osc2m_needs_enable_edge(tmp_path, good_columns):
+    good_columns["en"] = np.full_like(good_columns["time"], 1.8)
+    assert_fails("osc2m", write_waves(tmp_path / "waves.txt", good_columns), "never switches")
+
+
+def test_osc2m_needs_enable_column(tmp_path, good_columns):
+    del good_columns["en"]
+    assert_fails("osc2m", write_waves(tmp_path / "waves.txt", good_columns), "no column 'en'")
 
 
 # AMP
@@ -135,10 +169,12 @@ def test_amp_figures(tmp_path):
     frequency = 10e3
     time = time_grid(120 / frequency, 1 / frequency)
     columns = {"time": time, "iouti": sine(time, frequency, 1.05e-6, 0, 0.1e-6),
-               "ioutq": sine(time, frequency, 0.95e-6, 90, -0.1e-6)}
+               "ioutq": sine(time, frequency, 0.95e-6, 90, -0.1e-6), "en": enable(time, 0.5 / frequency)}
     figures = measured("amp", write_waves(tmp_path / "waves.txt", columns))
-    assert names(figures) == ["amp_ua", "amp_ua", "f_khz"]
+    assert names(figures) == ["amp_ua", "amp_ua", "dc_ua", "dc_ua", "start_peak_ua", "start_peak_ua", "f_khz"]
     assert values(figures, "amp_ua") == pytest.approx([1.05, 0.95], abs=2e-3)
+    assert values(figures, "dc_ua") == pytest.approx([0.1, -0.1], abs=2e-3)
+    assert values(figures, "start_peak_ua") == pytest.approx([1.15, 1.05], abs=2e-3)
     assert values(figures, "f_khz")[0] == pytest.approx(10.0, rel=1e-4)
 
 
@@ -168,9 +204,13 @@ def test_top_settle_rising(tmp_path):
     tau = 20 / math.log(50)
     path = settling_case(tmp_path, lambda cycles: 1e-6 * (1 - np.exp(-cycles / tau)))
     figures = measured("top", path)
-    assert names(figures) == ["f_mhz", "settle_cycles", "vds_margin_mv", "vds_margin_start_mv"]
+    assert names(figures) == ["f_mhz", "dc_ua", "dc_ua", "start_peak_ua", "start_peak_ua", "release_cycles",
+                              "settle_cycles", "vds_margin_mv", "vds_margin_start_mv"]
     assert values(figures, "f_mhz")[0] == pytest.approx(5.0, rel=1e-4)
     assert values(figures, "settle_cycles")[0] == pytest.approx(20.0, abs=0.3)
+    # HOLD falls 2 us, ten cycles, after EN
+    assert values(figures, "release_cycles")[0] == pytest.approx(10.0, abs=0.01)
+    assert values(figures, "start_peak_ua") == pytest.approx([1.0, 0.5], abs=2e-3)
 
 
 def test_top_settle_falling(tmp_path):
@@ -184,7 +224,7 @@ def test_top_not_settled(tmp_path):
     path = settling_case(tmp_path, lambda cycles: 1e-8 * (1 + cycles))
     code, figures, stderr = run("top", path)
     assert code != 0
-    assert names(figures) == ["f_mhz"]
+    assert names(figures) == ["f_mhz", "dc_ua", "dc_ua", "start_peak_ua", "start_peak_ua", "release_cycles"]
     assert "not within" in stderr
 
 
@@ -362,7 +402,8 @@ def test_openloop_still_fails_on_garbled_file(tmp_path):
 @pytest.fixture
 def good_columns():
     time = time_grid(30 / F2M, 1 / F2M)
-    return {"time": time, "iouti": sine(time, F2M, 1e-6), "ioutq": sine(time, F2M, 1e-6, 90)}
+    return {"time": time, "iouti": sine(time, F2M, 1e-6), "ioutq": sine(time, F2M, 1e-6, 90),
+            "en": enable(time, 0.5 / F2M)}
 
 
 def test_missing_file(tmp_path):
@@ -379,6 +420,7 @@ def test_missing_column(tmp_path, good_columns):
                                           (" 1.0e-6 nan 0.0 ", "NaN"),
                                           (" 1.0e-6 1.2.3 0.0 ", "not a number")])
 def test_garbled_row(tmp_path, good_columns, row, message):
+    del good_columns["en"]
     path = write_waves(tmp_path / "waves.txt", good_columns)
     lines = path.read_text().splitlines()
     lines[len(lines) // 2] = row
@@ -407,13 +449,15 @@ def test_no_header(tmp_path, good_columns):
 
 def test_too_few_cycles(tmp_path):
     time = time_grid(6 / F2M, 1 / F2M)
-    columns = {"time": time, "iouti": sine(time, F2M, 1e-6), "ioutq": sine(time, F2M, 1e-6, 90)}
+    columns = {"time": time, "iouti": sine(time, F2M, 1e-6), "ioutq": sine(time, F2M, 1e-6, 90),
+               "en": enable(time, 0.5 / F2M)}
     assert_fails("osc2m", write_waves(tmp_path / "waves.txt", columns), "too few cycles")
 
 
 def test_no_oscillation(tmp_path):
     time = time_grid(30 / F2M, 1 / F2M)
-    columns = {"time": time, "iouti": sine(time, F2M, 0.5e-9, 0, 1e-6), "ioutq": sine(time, F2M, 1e-6, 90)}
+    columns = {"time": time, "iouti": sine(time, F2M, 0.5e-9, 0, 1e-6), "ioutq": sine(time, F2M, 1e-6, 90),
+               "en": enable(time, 0.5 / F2M)}
     assert_fails("osc2m", write_waves(tmp_path / "waves.txt", columns), "no oscillation")
 
 

@@ -278,6 +278,21 @@ def vds_margin_mv(waves, start):
     return 1000 * (least.min() - 4 * thermal)
 
 
+def start_peak(time, signal, enable_edge):
+    """Largest magnitude of the output from the EN edge to the end of the record."""
+    after = time >= enable_edge
+    if np.count_nonzero(after) < 2:
+        raise SignalError(f"start peak: fewer than two time points after the EN edge at {enable_edge:.6g} s")
+    return float(np.max(np.abs(signal[after])))
+
+
+def last_enable_edge(time, waves, vdd):
+    rising, _ = logic_edges(time, waves.column("en"), "en", vdd)
+    if not len(rising):
+        raise SignalError("en: no rising edge")
+    return rising[-1]
+
+
 def step_overshoot_pct(cycles, edge, following):
     starts, stops = cycles.edges[:-1], cycles.edges[1:]
     before = cycles.amplitudes[stops <= edge]
@@ -313,20 +328,22 @@ def measure(kind, waves, vdd=None):
     figures = []
 
     if kind == "top":
-        in_phase = waves.column("iouti")
-        rising, _ = logic_edges(time, waves.column("en"), "en", vdd)
-        if not len(rising):
-            raise SignalError("en: no rising edge")
-        cycles = Cycles(time, in_phase, "iouti")
+        enable = last_enable_edge(time, waves, vdd)
+        cycles = Cycles(time, waves.column("iouti"), "iouti")
+        quadrature = Cycles(time, waves.column("ioutq"), "ioutq")
         frequency = cycles.frequency()
         figures.append(("f_mhz", frequency / 1e6))
+        for phase in (cycles, quadrature):
+            figures.append(("dc_ua", phase.level * 1e6))
+        for phase in (cycles, quadrature):
+            figures.append(("start_peak_ua", start_peak(time, phase.signal, enable) * 1e6))
 
         # An amplitude that never settles drops settle_cycles and the headroom and fails the run.
-        enable = rising[-1]                                           # latest EN edge
         _, released = logic_edges(time, waves.column("hold"), "hold", vdd)
         released = released[released > enable]
         if not len(released):
             raise SignalError("hold: no release after the EN edge")
+        figures.append(("release_cycles", (released[0] - enable) * frequency))
         try:
             settled = settled_time(cycles, enable)
         except SignalError as error:
@@ -338,10 +355,15 @@ def measure(kind, waves, vdd=None):
         figures.append(("vds_margin_start_mv", vds_margin_mv(waves, released[0])))
 
     elif kind in ("osc2m", "amp"):
+        enable = last_enable_edge(time, waves, vdd)
         in_phase = Cycles(time, waves.column("iouti"), "iouti")
         quadrature = Cycles(time, waves.column("ioutq"), "ioutq")
         for cycles in (in_phase, quadrature):
             figures.append(("amp_ua", cycles.final_amplitude() * 1e6))
+        for cycles in (in_phase, quadrature):
+            figures.append(("dc_ua", cycles.level * 1e6))
+        for cycles in (in_phase, quadrature):
+            figures.append(("start_peak_ua", start_peak(time, cycles.signal, enable) * 1e6))
         if kind == "osc2m":
             for cycles in (in_phase, quadrature):
                 figures.append(("thd_pct", cycles.thd_pct()))
