@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 COSIM := build/cosim
 
-.PHONY: all setup cosim test main signoff clean
+.PHONY: all setup cosim test main signoff crossings clean
 
 all: cosim
 
@@ -40,6 +40,13 @@ main: setup cosim
 
 signoff: setup cosim
 	signoff run signoff/yamquad.toml
+
+# CROSSINGS
+# The shortest benches at the corner crossings of benches/crossings.toml, outside CI.
+CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_passives_low,ff_hot_passives_high
+
+crossings: setup cosim
+	signoff sim benches/crossings.toml cells top --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build
