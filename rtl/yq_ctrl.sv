@@ -23,6 +23,8 @@ module yq_ctrl #(
 
     logic [1:0]             reset_chain;
     logic                   reset_n;
+    logic [1:0]             ready_chain;
+    logic                   ready;
     logic [1:0]             en_chain;
     logic [1:0]             agc_chain;
     logic [1:0]             range_chain [2];
@@ -51,13 +53,17 @@ module yq_ctrl #(
     assign reset_n = reset_chain[1];
 
     // INPUT SYNCHRONIZERS
+    // ready marks the first clock at which the synchronizers hold sampled pins and not their
+    // reset values, so an EN raised just after reset never selects range 00 on the way.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
+            ready_chain    <= 2'b00;
             en_chain       <= 2'b00;
             agc_chain      <= 2'b00;
             range_chain[0] <= 2'b00;
             range_chain[1] <= 2'b00;
         end else begin
+            ready_chain    <= {ready_chain[0], 1'b1};
             en_chain       <= {en_chain[0], en};
             agc_chain      <= {agc_chain[0], agc_en};
             range_chain[0] <= range_sel;
@@ -65,6 +71,7 @@ module yq_ctrl #(
         end
     end
 
+    assign ready      = ready_chain[1];
     assign en_sync    = en_chain[1];
     assign agc_sync   = agc_chain[1];
     assign range_sync = range_chain[1];
@@ -92,10 +99,14 @@ module yq_ctrl #(
                 state         <= STANDBY;
                 count         <= '0;
                 range_applied <= range_sync;
+                rsel_q        <= ready ? one_hot(range_sync) : 4'b0000;
+                hold_q        <= !ready;
+            end else if (state == STANDBY) begin
+                // EN was already high when the synchronizers filled.
+                state         <= RUN;
+                range_applied <= range_sync;
                 rsel_q        <= one_hot(range_sync);
                 hold_q        <= 1'b0;
-            end else if (state == STANDBY) begin
-                state <= RUN;
             end else if (changed) begin
                 state         <= OPEN;
                 count         <= COUNT_WIDTH'(OPEN_CLOCKS - 1);

@@ -52,8 +52,10 @@ def cosim_edges(tmp_path, step):
 @pytest.fixture(scope="module")
 def expected(tmp_path_factory):
     edges = rtl_edges(tmp_path_factory.mktemp("rtl"))
-    # the sequence itself: HOLD drops at the EN edge and rises for the two open clocks
-    assert edges[("hold", 0)] == pytest.approx([4002.5, 15252.5])
+    # the sequence itself: EN comes before the synchronizers are full, so HOLD drops and RSEL0
+    # rises on the first clock that holds the sampled pins; then HOLD rises for the two open clocks
+    assert edges[("hold", 0)] == pytest.approx([5252.5, 15252.5])
+    assert edges[("rsel0", 1)] == pytest.approx([5252.5])
     assert edges[("hold", 1)] == pytest.approx([13252.5])
     assert edges[("rsel1", 1)] == pytest.approx([15252.5])
     return edges
