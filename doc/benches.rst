@@ -64,8 +64,9 @@ schematic.
      - amp_ua
      - 2 min 33 s
    * - cells
-     - each all-pass cell alone at 2.8 uA, operating point and AC
-     - tau, gain and excess phase of each cell
+     - each all-pass cell alone at 2.8 uA, operating point and AC, then yq_core at k = 1 with a
+       test current into one state node at a time
+     - tau, gain and excess phase of each cell, gain and phase difference of the loop's halves
      - 1.3 s a run
    * - modes
      - start-up, divide-by-4 from 60 us to 300 us, AGC_EN low from 360 us to 420 us
