@@ -1,4 +1,4 @@
-.subckt yq_core_cell VDD VSS DR COMB VC VR NB PB VCP VK VKR HOLD
+.subckt yq_core_cell VDD VSS DR COMB VC VR NB PB VCP VK VKR QN
 
 * INPUT PAIR
 XQR1 DR VR SY VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ IC 0.3 at 5 uA
@@ -24,12 +24,11 @@ XPKC DK VCP DPK VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98
 XSR DK VKR ST VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ takes back (0.3 I_B)(1 - tanh)
 XSK VDD VK ST VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XST ST NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.2 ps=10.2       $ tail 0.6 I_B
-XQQ DK HOLD QS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6     $ quench switch
-XQS QS NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=7.0 ps=7.0       $ 0.4 I_B off k while held
+XQS DK QN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=7.0 ps=7.0       $ quench, 0.4 I_B off k while held
 
 * REPLICA
 * A copy of the cell held at its DC point: input I_B, state node at its DC value and the same
-* steering from VK, VKR and HOLD. Its output pair carries 2 k g I_B, which a mirror gives back to
+* steering from VK, VKR and QN. Its output pair carries 2 k g I_B, which a mirror gives back to
 * COMB, so the steering acts on 2 k (I_LP - g I_B) and the DC point stays at I_B for every k and
 * every g. Each replica device is drawn in common centroid with its twin above.
 XRMD DRMD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -48,8 +47,7 @@ XRPKC DKR VCP DRPK VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10
 XRSR DKR VKR STR VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XRSK VDD VK STR VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XRST STR NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
-XRQQ DKR HOLD QSR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XRQS QSR NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=7.0 ps=7.0
+XRQS DKR QN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=7.0 ps=7.0
 
 * Two cascoded units of XPX in parallel take it, so CR sits at the DC voltage of COMB.
 XRXa DCR CR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
