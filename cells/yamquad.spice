@@ -4,7 +4,8 @@
 Xbias VDD VSS ITUNE IREF RSEL0 RSEL1 RSEL2 RSEL3 IB IBXI IBXQ IT INI INQ INR IR IRX yq_bias
 
 * OSCILLATOR
-Xcore VDD VSS IB VK VKR HOLD XA XB yq_core
+* The core takes the gated hold, which ends on the later of the I_B timer and VK at its preset.
+Xcore VDD VSS IB VK VKR HOLDC XA XB yq_core
 
 * OUTPUT STAGES
 Xouti VDD VSS XA IBXI INI IOUTI RPI RMI yq_out
@@ -12,6 +13,6 @@ Xoutq VDD VSS XB IBXQ INQ IOUTQ RPQ RMQ yq_out
 
 * AMPLITUDE LOOP
 Xrect VDD VSS RPI RMI RPQ RMQ INR IDET yq_rect
-Xagc VDD VSS IDET IR IRX IT HOLD AGC_ON ASTEP VK VKR yq_agc
+Xagc VDD VSS IDET IR IRX IT HOLD AGC_ON ASTEP VK VKR HOLDC yq_agc
 
 .ends

@@ -1,28 +1,35 @@
-.subckt yq_agc VDD VSS IDET IR IRX IT HOLD AGC_ON ASTEP VK VKR
+.subckt yq_agc VDD VSS IDET IR IRX IT HOLD AGC_ON ASTEP VK VKR HOLDC
 
 * DETECTOR AND REFERENCE
-XDD IDET IDET VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ log of the detector current
-XDR IR IR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ matched log of the reference
+* Both logs stay in weak inversion (IC about 0.1 at 1.45 uA), so the detector reads n V_T per unit of ln A.
+XDD IDET IDET VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDR IR IR VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XSA IRX ASTEP IR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ASTEP adds the 10% leg
 XSB IRX ASTEP_N IDUMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDX IDUMP IDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keeps the leg's source saturated
+XDX IDUMP IDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ keeps the leg's switch saturated
 
 * TAIL MIRRORS
-* IT arrives as I_B/4 and is split in eighths, so every rate below follows the tuning.
-XTD IT IT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ eight units of w=1
-XTI TIS IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ integrator tail, I_B/16
-XTS TI HOLD_N TIS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ integrator off while held
-XTP TPS IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ proportional tail, I_B/16
-XTPH TP HOLD_N TPS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off while held, so a quenched core leaves VKR alone
-XTF PF IT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ fixed part of the VKR current
-XTC TC IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ clamp tail, twice the integrator tail
+* IT arrives as I_B/4 and is split in units of I_B/32, so every rate below follows the tuning.
+XTD IT IT VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ eight units of w=2
+XTI TIS IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ integrator tail, I_B/32
+XTS TI RUN TIS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The proportional tail runs through the hold, since the preset follows VKR. A tail switched at the
+* release kicked VKR by 30 mV.
+XTP TP IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ proportional tail, I_B/32
+XTF PF IT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ fixed part of the VKR current, 3 I_B/64
+XTC TC IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ clamp tail, twice the integrator tail
+XTT TM IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ hold timer, I_B/16
+XTU TU IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ preset timer, I_B/16
 
 * INTEGRATOR OTA
-XI1 ML IR TI VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI2 VK IDET TI VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ a large detector current pulls VK down
-XI3 ML ML VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI4 VK ML VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCA1 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7                                   $ C_AGC, 24 pF in six units, puts the PI zero near f/70
+* The pairs run at I_B/64 a side with W/L 24, IC below 0.01 at 5 uA, so their tails keep about
+* 0.12 V under the weak-inversion detector. Short pairs and low-threshold mirrors keep the
+* detector and mirror poles above 4 MHz at 5 uA.
+XI1 ML IR TI VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XI2 VK IDET TI VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ a large detector current pulls VK down
+XI3 ML ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI4 VK ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA1 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7                                   $ C_AGC, 24 pF in six units, puts the PI zero near f/170
 XCA2 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 XCA3 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 XCA4 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
@@ -30,44 +37,151 @@ XCA5 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 XCA6 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * PROPORTIONAL PATH
-* The detector side of this pair raises VKR, which lowers the core's gain at once.
-* Half of its current is added as a fixed part, so VKR moves by n V_T / 4 per unit of ln A.
-XP1 VDD IR TP VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 PD IDET TP VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4 VKR PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF1 PF PF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF2 VKR PF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKD VKR VKR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ narrow, lifts VKR above the steering pair's V_GS
-XCR VKR VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                       $ ripple pole near f/3
+* The detector side of this pair raises VKR, which lowers the core's gain at once. VKR sits on
+* two stacked weak-inversion diodes, which keep the gain at 2 n V_T per unit of ln I and lift
+* VKR far enough above the steering pair's V_GS for its tail. With the fixed part at 1.5 times
+* the pair's tail, VKR moves by about n V_T / 4 per unit of ln A.
+XP1 VDD IR TP VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP2 PD IDET TP VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP3 PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP4 VKR PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF1 PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF2 VKR PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKD VKR VKR KS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ IC about 0.15 at 5 uA
+XKS KS KS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCR VKR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                         $ ripple pole near f/4 with the gates on VKR
+
+* STANDBY BIAS OF VKR
+* With IT at zero the reference holds VKR where the preset core at 5 uA on divide-by-1 puts it,
+* so a start at the top setting needs no slewing of C_AGC. The leg stays on for 0.5 us after
+* HOLD falls and gives only what the fixed part still lacks, so VKR does not dip while IT rises.
+XSN1 SBS IR VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.86 as=1.86 pd=13.0 ps=13.0    $ IR / 6.25, the held VKR current at 5 uA
+XSN2 SBP LEG SBS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP1 SBP SBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP2 VKR SBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP3 SBP PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ takes the fixed part off the leg
+XLD1 LD HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLD2 LD IR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ IR / 8
+XCL LD VSS sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+XLG1 LEG_N LD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLG2 LEG_N LD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLG3 LEG LEG_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLG4 LEG LEG_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRESET
-* While held, a follower with a 2:1 input pair holds VK a fixed step above VKR (34 mV at tt),
-* whatever VKR has reached, so the core starts with gain to spare. Its tail comes from the
-* reference, so C_AGC slews at the same rate (about 40 mV/us at tt) on every range.
-XB1 BM VKR BT VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ twice XB2
-XB2 VK VK BT VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB3 BM BM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB4 VK BM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBT BTS IR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ follower tail, 4 IR
-XBS BT HOLD BTS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While the core is held, a symmetric OTA with a 5:2 input pair holds VK at n V_T ln 2.5 above
+* VKR, which gives k = 1.13 and a loop gain k g of 1.08 with g = 0.960. The pair stays in weak
+* inversion and its 3-sigma offset is about 4 mV against the 34 mV step. Its tail is IR from the
+* reference and its output mirrors give 4, so it settles C_AGC with 0.3 us and slews it at
+* 0.24 V/us on every range.
+XB1 BM VKR BT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58      $ five units
+XB2 BN VK BT VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ two units
+XB3 BM BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ low-threshold loads keep the pair saturated at 1.62 V
+XB4A VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ output mirrors of four units, for 80 uS
+XB4B VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4C VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4D VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB5 BN BN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB6 BO BN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB7 BO BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB8A VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB8B VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB8C VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB8D VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The mirrors are switched off at their gates together, so the follower leaves no charge on VK.
+* BT rises about 0.3 V when the tail opens and lifts VKR through XB1. The falling HOLDC takes
+* the same charge back through XCQ, which halves the kick on VKR at the release.
+XCQ HOLDC VKR sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XBK1 BM HOLDC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBK2 BN HOLDC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBK3 BO RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBT BTS IR VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58     $ IR
+XBS BT HOLDC BTS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PRESET COMPARATOR
+* Each side's current is copied against 0.575 of the tail, so AT needs VK within about 11 mV
+* of its preset. A tail starved at the lowest settings reads as ready, and the timer
+* alone then ends the hold.
+XW1 LOW BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ VK low when this side wins
+XW2 WLD IR VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=2 ad=6.67 as=6.67 pd=46.58 ps=46.58
+XW3 HIGH BN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XW4 WHD IR VSS VSS sky130_fd_pr__nfet_01v8 w=23 l=2 ad=6.67 as=6.67 pd=46.58 ps=46.58
+XW5 LOW HOLDC WLD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW6 HIGH HOLDC WHD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW7 LOW RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ defined while running
+XW8 HIGH RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* HOLD TIMER
+* Precharged while HOLD is high, then discharged by I_B/16, so the hold ends after the same
+* number of core cycles (about five) on every range, and later if the bias is still rising.
+XTR TM HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, so its leakage only delays
+XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* PRESET TIMER
+* VK passes through the window while it tracks a moving VKR, so READY needs it inside for
+* about three core cycles without a break. At 5 uA that is 0.35 us, longer than the comparator
+* nodes take to turn.
+XUR1 TU AT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUR2 TU HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCU TU VSS sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+
+* RELEASE LOGIC
+* HOLDC rises with HOLD and falls on the later of the timer and READY, through a latch that
+* HOLD resets. Slow inputs enter through long devices to keep the crossing current small.
+XTN1 DONE TM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTN2 DONE TM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRN1 RNA LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRN2 AT HIGH RNA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRN3 AT LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRN4 AT HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAT1 STAY TU VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAT2 STAY TU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAT3 STAY_N STAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XAT4 STAY_N STAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* READY also holds with the loop disabled, where VK is tied to VKR.
+XRD1 READY STAY_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRD2 READY AGC_ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRD3 READY STAY_N RDS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRD4 RDS AGC_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSE1 SET_N DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSE2 SET_N READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSE3 SET_N HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSE4 SET_N DONE SE1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XSE5 SE1 READY SE2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XSE6 SE2 HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* latch, RELEASED set by SET_N and cleared by HOLD
+XLA1 RELEASED SET_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLA2 RELEASED HELD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLA3 RELEASED SET_N LA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLA4 LA1 HELD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLB1 HELD HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLB2 HELD RELEASED VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLB3 HELD HOLD_N LB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLB4 LB1 RELEASED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* drivers, HOLDC for the core and RUN for the loop
+XHR1 RUN HELD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XHR2 RUN HELD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHC1 HOLDC RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XHC2 HOLDC RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * LOOP DISABLE
 XSO VK AGC_OFF VKR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UPPER CLAMP
 * A dead core drives VK up. Past VCLH this pair takes twice the integrator's current off VK.
+* VCLH sits on a replica of the VKR stack at 1/64 of its W/L, 2 n V_T ln 64 (0.3 V) above a
+* silent VKR, so the clamp draws under 0.2% of its tail at the operating point.
 XC1 VK VK TC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2 VDD VCLH TC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF4 VCLH PF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=41.58 ps=41.58   $ ten times the fixed VKR current
-XHD VCLH VCLH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ as the VKR diode, so VCLH sits n V_T ln 10 above a silent VKR
+XF4 VCLH PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHD VCLH VCLH HS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHS HS HS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INVERTERS
 XNA1 ASTEP_N ASTEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNA2 ASTEP_N ASTEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNO1 AGC_OFF AGC_ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNO2 AGC_OFF AGC_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 XNH1 HOLD_N HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNH2 HOLD_N HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
