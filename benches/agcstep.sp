@@ -34,7 +34,7 @@ tran 1n 100u 0 1n
 let iouti = i(Vli)
 let ioutq = i(Vlq)
 let en = v(EN)
-let hold = v(xchip.hold)
+let hold = v(xchip.xcore.holdc)
 let astep = v(ASTEP)
 set wr_singlescale
 set wr_vecnames

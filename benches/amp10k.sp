@@ -30,7 +30,7 @@ Rlq LQ MID 20k
 
 .control
 set num_threads=1
-save i(Vli) i(Vlq) v(EN) v(xchip.hold) v(ASTEP)
+save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 
 * TUNING STRETCH
 * Three cycles after 560 us are enough, because the frequency follows I_B long before the
@@ -59,7 +59,7 @@ resume
 let iouti = i(Vli)
 let ioutq = i(Vlq)
 let en = v(EN)
-let hold = v(xchip.hold)
+let hold = v(xchip.xcore.holdc)
 let astep = v(ASTEP)
 set wr_singlescale
 set wr_vecnames

@@ -30,7 +30,7 @@ Rlq LQ MID 20k
 
 .control
 set num_threads=1
-save i(Vli) i(Vlq) i(Vdd) v(VDD) v(EN) v(xchip.hold) v(ASTEP)
+save i(Vli) i(Vlq) i(Vdd) v(VDD) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 
 * TUNING STRETCH
 * The controller image runs once a process, so the run stops, takes the new ITUNE and goes on.
@@ -59,7 +59,7 @@ echo "p_uw = $&p_uw"
 let iouti = i(Vli)
 let ioutq = i(Vlq)
 let en = v(EN)
-let hold = v(xchip.hold)
+let hold = v(xchip.xcore.holdc)
 let astep = v(ASTEP)
 set wr_singlescale
 set wr_vecnames

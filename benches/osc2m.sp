@@ -30,7 +30,7 @@ Rlq LQ MID 20k
 
 .control
 set num_threads=1
-save i(Vli) i(Vlq) v(EN) v(xchip.hold) v(ASTEP)
+save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 
 * TUNING STRETCH
 * f follows I_B, so the first 40 us at the first guess scale ITUNE to 2 MHz. The controller image
@@ -57,7 +57,7 @@ resume
 let iouti = i(Vli)
 let ioutq = i(Vlq)
 let en = v(EN)
-let hold = v(xchip.hold)
+let hold = v(xchip.xcore.holdc)
 let astep = v(ASTEP)
 set wr_singlescale
 set wr_vecnames

@@ -28,7 +28,8 @@ Rlq LQ MID 20k
 
 .control
 set num_threads=1
-save i(Vli) i(Vlq) v(EN) v(xchip.hold) v(ASTEP) v(VT)
+save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(xchip.hold) v(ASTEP) v(VT)
+save v(xchip.xcore.vk) v(xchip.xcore.vkr)
 save v(xchip.xcore.xcore.dra) v(xchip.xcore.xcore.xa.sy) v(xchip.xcore.xcore.vca) v(xchip.xcore.xcore.xa.dk)
 save v(xchip.xcore.xcore.xa.so) v(xchip.xcore.xcore.comba) v(xchip.xcore.xcore.drb) v(xchip.xcore.xcore.xb.sy)
 save v(xchip.xcore.xcore.vcb) v(xchip.xcore.xcore.xb.dk) v(xchip.xcore.xcore.xb.so) v(xchip.xcore.xcore.combb)
@@ -51,10 +52,13 @@ let vt = v(VT)
 let iouti = i(Vli)
 let ioutq = i(Vlq)
 let en = v(EN)
-let hold = v(xchip.hold)
+let hold = v(xchip.xcore.holdc)
+let hold_request = v(xchip.hold)
+let vk = v(xchip.xcore.vk)
+let vkr = v(xchip.xcore.vkr)
 let astep = v(ASTEP)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt iouti ioutq en hold astep vt vds_qr_a vds_qy_a vds_qo2_a vds_qo1_a vds_qr_b vds_qy_b vds_qo2_b vds_qo1_b
+wrdata waves.txt iouti ioutq en hold hold_request vk vkr astep vt vds_qr_a vds_qy_a vds_qo2_a vds_qo1_a vds_qr_b vds_qy_b vds_qo2_b vds_qo1_b
 .endc
 .end
