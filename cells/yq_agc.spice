@@ -36,6 +36,21 @@ XCA4 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 XCA5 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 XCA6 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
+* FAST ATTACK
+* A core that starts clipped reads as 1.5 to 2.5 times the reference, and the integrator alone
+* would unwind C_AGC for hundreds of cycles. Above about 1.5 IR this path sinks another I_B/8
+* from VK.
+* It stays off at the loop's operating point and in a 10% reference step.
+XAD ATN IDET VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ IDET / 8
+XAR ATR IR VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58      $ 1.4 IR / 8
+XAP1 ATR ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAP2 ATN ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAI1 ATK ATN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAI2 ATK ATN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAT AS IT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ I_B/8
+XAS1 AS2 ATK AS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAS2 VK RUN AS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * PROPORTIONAL PATH
 * The detector side of this pair raises VKR, which lowers the core's gain at once. VKR sits on
 * two stacked weak-inversion diodes, which keep the gain at 2 n V_T per unit of ln I and lift
@@ -115,7 +130,7 @@ XW8 HIGH RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 * Precharged while HOLD is high, then discharged by I_B/16, so the hold ends after the same
 * number of core cycles (about five) on every range, and later if the bias is still rising.
 XTR TM HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, so its leakage only delays
-XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * PRESET TIMER
 * VK passes through the window while it tracks a moving VKR, so READY needs it inside for
