@@ -1,8 +1,8 @@
-.subckt yq_out VDD VSS XIN IBX INN IOUT RP RM
+.subckt yq_out VDD VSS XIN IBX INN IOUT RP RM ON HOLD
 
 * REFERENCE GATE
 * Both pairs take VREF on one side, so its value cancels and it needs no accuracy.
-XRP VREF VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ about 1 uA, always on
+XRP VREF OFFI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ about 1 uA while a range is selected
 XRN VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INPUT PAIR
@@ -13,23 +13,75 @@ XFA S1 XSH VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 p
 XFF VDD XIN XSH VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ low V_T leaves the core's output copy in saturation at ss_cold and 1.62 V
 XFT XSH VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ follower sink, a copy of the VREF current
 XQB IBX IBX S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* While X is still below I_B at a start, S1 has no sink and IBX would rise to VDD, which turns
+* the output sink around. The clamp lets I_B into XIN instead; in operation IBX and XIN differ
+* by under 0.1 V and it carries nothing.
+XCL IBX IBX XIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT PAIR
 * XQN is forced to I_N; every device on IBX at S2 carries I_N, and XQO carries I_N X / I_B.
 XQN INN IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ twice the input pair for I_N = 2 I_B at 2 MHz
-XFN S2 INN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* XFN is driven through a follower, so INN sits a V_GS above its gate. With INN on the gate
+* itself, XQN's drain fell to within 0.1 V of S2 at ff_hot and 1.98 V, the pair left I_N
+* unforced, and the output carried 11% of second harmonic.
+XFN S2 FG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLF VDD INN FG VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLS FG VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ a copy of the VREF current
+XKF FG OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQO PO VREF S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XQS1 IOUT IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ I_N sink, takes the DC out of IOUT
+XQS1 D IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ I_N sink, takes the DC out of IOUT
 XQS2 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XQS3 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * OUTPUT MIRRORS
-XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPI IOUT PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ pushes I_N + i_out against the I_N sink
-XPP RP PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPY Y PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYD Y Y VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ supplies 2 I_N - I_o
-XPM RM Y VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ l=1, at 0.5 the copies ran 1.5% apart over 0.15 V of drain
+XPI D PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ pushes I_N + i_out against the I_N sink
+XPP RP PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPY Y PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XYD Y Y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ supplies 2 I_N - I_o
+XPM RM Y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* STANDBY
+* With every range open I_B, X and I_N are zero, so every node of both pairs is parked at a
+* rail. Each switch is off in operation, and the ones on XIN and IBX have l=1 so that their
+* leakage stays well under the 1.6 nA range.
+XNO1 OFF ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNO2 OFF ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNH1 HOLD_N HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNH2 HOLD_N HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The parks wait for HS, so on the way into standby the pin is steered away first.
+XNP1 ONI OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNP2 ONI HS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNP3 ONI OFF NPS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNP4 NPS HS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNP5 OFFI ONI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNP6 OFFI ONI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKR VREF OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKX XIN OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKH XSH OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XK1 S1 OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XK2 S2 OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKO PO ONI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKY Y ONI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OUTPUT STEERING
+* While HOLD is high the stage runs, but the joined push and pull drains D are steered from the
+* pin to MID near VDD / 2, so the core starts, I_B rises and the normalizer settles behind an
+* open pin. Only the difference current crosses the switches. At the release the steering
+* gates slew over about 50 ns, so the charge of D reaches the pin spread out. They switch to
+* MID within a few nanoseconds when HOLD rises, ahead of the delayed parking of I_N and I_B.
+XSON D HS_N IOUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOP D HS IOUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSMN D HS MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSMP D HS_N MID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRM1 VDD MID VSS sky130_fd_pr__res_xhigh_po_0p35 l=175                                        $ 1 MOhm each
+XRM2 MID VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=175
+XHP1 HS HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHN1 HS HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ slow release edge
+XHC1 HS VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XHP2 HS_N HS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHN2 HS_N HS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHC2 HS_N VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * WIRE LOADS
 Cwx XIN VSS 20f
