@@ -1,17 +1,17 @@
 .subckt yamquad VDD VSS ITUNE IREF IOUTI IOUTQ RSEL0 RSEL1 RSEL2 RSEL3 HOLD AGC_ON ASTEP
 
 * BIAS
-Xbias VDD VSS ITUNE IREF RSEL0 RSEL1 RSEL2 RSEL3 IB IBXI IBXQ IT INI INQ INR IR IRX yq_bias
+Xbias VDD VSS ITUNE IREF RSEL0 RSEL1 RSEL2 RSEL3 IB IBXI IBXQ IT INI INQ INR IR IRX ON yq_bias
 
 * OSCILLATOR
 Xcore VDD VSS IB VK VKR HOLD XA XB yq_core
 
 * OUTPUT STAGES
-Xouti VDD VSS XA IBXI INI IOUTI RPI RMI yq_out
-Xoutq VDD VSS XB IBXQ INQ IOUTQ RPQ RMQ yq_out
+Xouti VDD VSS XA IBXI INI IOUTI RPI RMI ON HOLD yq_out
+Xoutq VDD VSS XB IBXQ INQ IOUTQ RPQ RMQ ON HOLD yq_out
 
 * AMPLITUDE LOOP
-Xrect VDD VSS RPI RMI RPQ RMQ INR IDET yq_rect
+Xrect VDD VSS RPI RMI RPQ RMQ INR IDET ON yq_rect
 Xagc VDD VSS IDET IR IRX IT HOLD AGC_ON ASTEP VK VKR yq_agc
 
 .ends
