@@ -11,7 +11,7 @@ Bvt VT 0 v = 8.617e-5 * (temper + 273.15)
 
 * LOGIC
 Xclock CLK RST_N yamquad_clock
-Ven EN_SRC 0 pwl(0 0 2u 0 2.005u {vdd})
+Ven EN_SRC 0 pwl(0 0 6u 0 6.005u {vdd})
 Ren EN_SRC EN 1k
 Ragc AGC_EN VDD 1k
 Rrange0 RANGE0 0 1k
@@ -34,7 +34,7 @@ save v(xchip.xcore.xcore.dra) v(xchip.xcore.xcore.xa.sy) v(xchip.xcore.xcore.vca
 save v(xchip.xcore.xcore.xa.so) v(xchip.xcore.xcore.comba) v(xchip.xcore.xcore.drb) v(xchip.xcore.xcore.xb.sy)
 save v(xchip.xcore.xcore.vcb) v(xchip.xcore.xcore.xb.dk) v(xchip.xcore.xcore.xb.so) v(xchip.xcore.xcore.combb)
 * The largest time step is about a hundredth of the 120 ns period.
-tran 1n 45u 0 1n
+tran 1n 49u 0 1n
 
 * HEADROOM
 * Drain-source voltages of the translinear devices of both cells. The measure takes the least of
