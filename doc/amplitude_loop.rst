@@ -1,0 +1,267 @@
+Amplitude loop
+==============
+
+The amplitude loop holds the output peak at IREF by steering the gain k of both cells. The
+rectifier's mean IDET is compared with the reference IR in the log domain: both currents enter
+diodes in weak inversion (XDD, XDR), so the voltage between them is n V_T ln(IDET/IR). An
+integrating OTA (XI1, XI2) drives VK on C_AGC, and a proportional pair (XP1, XP2) lifts VKR
+through a stack of two diodes in weak inversion (XKD, XKS). The core's steering pair compares
+VK with VKR. Every tail and every diode current of the loop except the detector's is a copy of
+I_B, so the loop's corners sit at fixed fractions of the oscillation frequency on every range.
+
+Loop model
+----------
+
+We use the envelope model of the architecture and small-signal figures of the transistors:
+
+- Plant. The envelope obeys d(ln A)/dt = omega0 (K - 1)/(K + 1) with K = (k g)^2, so near
+  K = 1 a change of VK - VKR gives d(ln A)/dt = omega0 g k_v (VK - VKR), where
+  k_v = dk/d(VK - VKR) and omega0 is 2 pi f.
+- Detector. One unit of ln A moves the XDD gate by I_D/g_m of XDD, close to n V_T.
+- Integrator. XI1 and XI2 turn that voltage into a current on C_AGC (24 pF), which gives the
+  integral gain and, against the proportional gain, the zero.
+- Proportional path. XP2's share of I_B/32 is mirrored into the VKR stack, whose resistance
+  is the sum of 1/g_m of XKD and XKS. A fixed part of 3 I_B/64 keeps the pair's output near
+  its middle, so VKR moves by about n V_T / 4 per unit of ln A.
+- Ripple pole. The VKR stack against the capacitance on VKR (XCR, the follower's XB1 and the
+  core's steering gates) filters the 4f ripple of IDET.
+
+The loop gain is L(s) = (omega0 g k_v / s) C(s), where C(s) is the change of VK - VKR for one
+unit of ln IDET. C(s) was taken from an AC run of yq_agc at its operating point, with the core's
+steering gates on VK and VKR and VK held at its preset for DC only (1 GH to the preset). It
+contains the detector node, the mirror poles and the ripple pole. k_v was taken from the
+operating point of yq_core with VK stepped by 1 mV at the preset. f at 5 uA is the top bench
+of the first-cut core (8.37 MHz at tt, 7.95 at ss_cold, 6.88 at ss_hot, 8.52 at ff_hot), and
+on divide-by-16 it is scaled from it by g_m/I_D of the state-node device. g is 0.960, the
+cells bench at tt, at every corner. The rectifier and the output stages are outside C(s).
+
+Operating points
+----------------
+
+g_m U_T / I_D of the loop devices at tt, with the detector balanced. The weak-inversion limit
+is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Device
+     - Role
+     - Size (um)
+     - 5 uA, divide-by-1
+     - 0.31 uA, divide-by-16
+   * - XDD, XDR
+     - detector and reference logs, 1.45 uA
+     - 40 / 2
+     - 0.60
+     - 0.60
+   * - XI1, XI2
+     - integrator pair, I_B/64 a side
+     - 24 / 1
+     - 0.68
+     - 0.72
+   * - XP1, XP2
+     - proportional pair, I_B/64 a side
+     - 24 / 1
+     - 0.68
+     - 0.72
+   * - XKD
+     - upper VKR diode, I_B/16
+     - 8 / 2
+     - 0.63
+     - 0.69
+   * - XKS
+     - lower VKR diode, I_B/16
+     - 8 / 2
+     - 0.60
+     - 0.65
+   * - XSR (core)
+     - steering pair, 0.3 I_B
+     - 8 / 1
+     - 0.62
+     - 0.69
+
+Loop figures
+------------
+
+From the AC runs described above, schematic, every corner. K_P is the change of VKR for one
+unit of ln A well below the ripple pole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 10 10 12 12 12 10
+
+   * - Corner
+     - Range
+     - f (MHz)
+     - k_v (1/V)
+     - K_P (mV)
+     - Zero
+     - Crossover
+     - Ripple pole
+     - Margin (deg)
+   * - tt
+     - 1
+     - 8.37
+     - 2.51
+     - 11.2
+     - f/210
+     - f/36
+     - f/5.9
+     - 65.7
+   * - ss_cold
+     - 1
+     - 7.95
+     - 2.59
+     - 10.3
+     - f/224
+     - f/38
+     - f/6.3
+     - 66.6
+   * - ss_hot
+     - 1
+     - 6.88
+     - 2.36
+     - 12.7
+     - f/218
+     - f/34
+     - f/6.1
+     - 66.6
+   * - ff_hot
+     - 1
+     - 8.52
+     - 2.37
+     - 12.7
+     - f/191
+     - f/34
+     - f/6.0
+     - 64.6
+   * - tt
+     - 16
+     - 0.60
+     - 2.52
+     - 10.5
+     - f/189
+     - f/38
+     - f/5.3
+     - 68.3
+   * - ss_cold
+     - 16
+     - 0.58
+     - 2.58
+     - 9.6
+     - f/205
+     - f/41
+     - f/5.8
+     - 68.8
+   * - ss_hot
+     - 16
+     - 0.48
+     - 2.40
+     - 12.0
+     - f/215
+     - f/35
+     - f/5.4
+     - 69.1
+   * - ff_hot
+     - 16
+     - 0.60
+     - 2.41
+     - 11.4
+     - f/168
+     - f/36
+     - f/4.7
+     - 67.6
+
+The crossover stays between f/34 and f/41 and the margin between 64 and 70 degrees on both
+ranges and every corner, because every gain is a ratio of currents in weak inversion. The zero
+is read where the integral and proportional parts are equal, on a grid of 20 points a decade. The first
+cut's estimate was a crossover near f/6 with about 21 degrees. With the ripple pole near f/5,
+the 13% 4f ripple of IDET moves k by about 0.004% (AC run at 4f, tt and ss_hot).
+
+Hold and release
+----------------
+
+yq_ctrl asks for a hold with HOLD: at once when EN falls, and for two clocks on a range change,
+while every range switch is open. HOLD falls as soon as EN rises. yq_agc turns this request into
+HOLDC, the hold of the core, which rises with HOLD and falls on the later of two conditions:
+
+- Timer. TM is precharged while HOLD is high and then discharged by I_B/16 from IT. Its swing to
+  the threshold of a long inverter, about 1.1 V on 0.15 pF, takes about six core cycles on every
+  range, because both the discharge current and the core's frequency follow I_B. While the bias
+  is still rising, IT is small and the timer runs late, never early.
+- Preset. The preset follower's two branch currents are each compared with 0.575 of its tail. AT
+  is high while neither side exceeds that, which holds VK within about 11 mV of its preset. A
+  second timer (TU, about three cycles) must run out while AT stays high, because VK passes
+  through the window while it tracks a moving VKR. A follower whose tail is starved at the
+  lowest settings reads as ready, and the timer then decides alone.
+
+A latch set by the two conditions and cleared by HOLD drives HOLDC. The release is gated in the
+circuit and waits for no clock. With AGC_ON low, VK is tied to VKR and the preset condition is
+taken as met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Node
+     - Follows
+     - Used by
+   * - HOLD
+     - request
+     - TM and TU precharge, standby bias of VKR, latch reset
+   * - HOLDC
+     - gated hold
+     - core quench and start kick (yq_core's HOLD port), preset follower and comparator tails
+   * - RUN
+     - inverse of HOLDC
+     - integrator tail, fast attack, comparator pull-downs
+
+The proportional tail runs through the hold. A tail switched at the release kicked VKR by
+about 30 mV at 5 uA, and the preset follower tracks VKR whatever the proportional path puts
+there. The follower's mirrors are turned off at their gates when HOLDC falls, so it leaves no
+charge on VK. Its tail node rises about 0.3 V when the tail opens and lifts VKR through XB1's
+gate; XCQ takes the same charge back from VKR on the falling HOLDC. The kick left on VKR at the
+release is 13 mV at 5 uA and 50 mV at 1.6 nA, where it decays within a fifth of a cycle.
+
+Standby
+-------
+
+IR flows in standby, because the reference mirror of yq_bias is not switched by RSEL. While HOLD
+is high, a leg from IR (IR/6.25, 0.23 uA) keeps the VKR stack where the held core at 5 uA on
+divide-by-1 puts it, and the preset follower, whose tail is IR, keeps VK at its preset above it.
+Neither node has to be restored after EN. The leg stays on for 0.5 us after HOLD falls (LD,
+discharged by IR/8) and gives only what the fixed part of the VKR current still lacks, so VKR
+does not dip while IT comes up. At lower tunings VKR then settles to its own level and the
+follower slews VK after it, at 0.24 V/us, within the timer's six cycles.
+
+Preset
+------
+
+The loop gain of the two cells is (k g)^2, so the preset is set as a loop gain: k g of 1.08 with
+g = 0.960 needs k = 1.125. The follower's input pair is five units against two in weak
+inversion, which holds VK at n V_T ln 2.5 (34 mV at tt) above VKR, and the steering law
+k = 1 + 0.3 tanh((VK - VKR)/(2 n V_T)) then gives k = 1.129 and k g = 1.083 on every corner and
+range, because both pairs are ratios in weak inversion. The operating point of the first-cut
+core does not follow this law exactly: its steering gives k = 1.048 at VK = VKR and 1.151 at
+the preset at 5 uA (tt), and 1.174 at 0.31 uA.
+
+The follower's offset was estimated by hand from the kit's mismatch coefficients (about
+3.4 mV um for nfet_01v8, and 5 mV um taken for pfet_01v8_lvt): 0.5 mV from the input pair
+(80 and 32 um2), 0.8 and 1.0 mV referred from the two PMOS mirrors and 0.3 mV from the NMOS
+mirror, 1.4 mV sigma in all. Three sigma, 4 mV, is 12% of the step and moves k g by 0.013.
+No Monte Carlo run was made.
+
+Fast attack and clamp
+---------------------
+
+A core that starts clipped, or a preset well above what the core needs, leaves the loop far from
+its operating point, and the integrator alone moves VK at I_B/32 on 24 pF. A current comparator
+(IDET/8 against 1.4 IR/8, about 1.6 IR with its mirror errors) switches a further I_B/8 onto VK
+while the detector reads above that level, so VK falls five times faster. It is off while the
+core is held, at the loop's operating point and in the agcstep reference steps (10%).
+
+The upper clamp takes twice the integrator's current off VK above VCLH, which sits on a replica
+of the VKR stack at 1/64 of its W/L: 2 n V_T ln 64, 0.3 V, above a silent VKR in weak inversion,
+and more at 5 uA, where the narrow replica is in moderate inversion. Its pair then draws under
+0.2% of its tail at the operating point. The lower clamp is not built.
