@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 COSIM := build/cosim
 
-.PHONY: all setup cosim test main signoff crossings clean
+.PHONY: all setup cosim test main signoff crossings matching clean
 
 all: cosim
 
@@ -47,6 +47,12 @@ CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_passives_low,ff_hot_pas
 
 crossings: setup cosim
 	signoff sim benches/crossings.toml cells top --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# MATCHING
+# Each device of yq_core moved by a step at a time, the halves' figures scaled by the kit's sigmas,
+# outside CI. The figures are recorded in doc/matching.rst.
+matching: setup
+	$(PYTHON) -m yamquad.matching --out build/matching --jobs 2
 
 clean:
 	rm -rf build
