@@ -239,6 +239,10 @@ def sensitivities(devices, figures, operating, constants, vk):
         for figure in FIGURES:
             slope = (up[figure] - down[figure]) / (up["step"] - down["step"])
             row[figure] = slope * sigma
+        # per 1% of the device's current, or of its capacitance for a MIM
+        percent = 100 * row["sigma"] if device.is_mim else row["sigma_current_pct"]
+        row["half_lag_per_pct"] = row["half_lag_diff_deg"] / percent if percent else 0.0
+        row["half_gain_per_pct"] = row["half_gain_diff_pct"] / percent if percent else 0.0
         rows.append(row)
     return rows
 
@@ -250,7 +254,13 @@ def group_table(rows):
     totals = {figure: math.sqrt(sum(row[figure] ** 2 for row in rows)) for figure in FIGURES}
     table = []
     for name, members in groups.items():
-        entry = {"group": name, "devices": len(members)}
+        sizes = sorted({(row["w_um"], row["l_um"]) for row in members}, key=lambda size: -size[0] * size[1])
+        currents = [row["sigma_current_pct"] for row in members if math.isfinite(row["sigma_current_pct"])]
+        slopes = [row["gm_over_id"] for row in members if math.isfinite(row["gm_over_id"])]
+        entry = {"group": name, "devices": len(members),
+                 "sizes": " ".join(f"{width:g}/{length:g}" for width, length in sizes),
+                 "gm_over_id": max(slopes) if slopes else float("nan"),
+                 "sigma_current_pct": max(currents) if currents else 100 * max(row["sigma"] for row in members)}
         for figure in FIGURES:
             entry[figure] = math.sqrt(sum(row[figure] ** 2 for row in members))
             entry[figure + "_share"] = (entry[figure] / totals[figure]) ** 2 if totals[figure] else 0.0
@@ -319,15 +329,21 @@ def main(argv=None):
         print()
         print(f"{name}: VK = {vk:.5f} V, f_loop {base['f_loop_mhz']:.4f} MHz, half_gain_diff "
               f"{base['half_gain_diff_pct']:.4f} %, half_lag_diff {base['half_lag_diff_deg']:.4f} deg")
-        print(f"{'group':28s} {'n':>3s} {'gain %':>8s} {'share':>6s} {'lag deg':>8s} {'share':>6s} "
-              f"{'quad deg':>8s} {'f MHz':>7s}")
+        print(f"{'group':26s} {'n':>3s} {'W/L um':>16s} {'gm/I':>5s} {'sI %':>5s} {'gain %':>7s} {'share':>6s} "
+              f"{'lag deg':>7s} {'share':>6s} {'quad':>6s} {'f MHz':>6s}")
         for entry in table:
-            print(f"{entry['group']:28s} {entry['devices']:3d} {entry['half_gain_diff_pct']:8.3f} "
-                  f"{100 * entry['half_gain_diff_pct_share']:5.1f}% {entry['half_lag_diff_deg']:8.3f} "
-                  f"{100 * entry['half_lag_diff_deg_share']:5.1f}% {entry['quad_deg']:8.3f} {entry['f_loop_mhz']:7.4f}")
-        print(f"{'all':28s} {len(rows):3d} {totals['half_gain_diff_pct']:8.3f} {'':6s} "
-              f"{totals['half_lag_diff_deg']:8.3f} {'':6s} {totals['half_lag_diff_deg'] / 2:8.3f} "
-              f"{totals['f_loop_mhz']:7.4f}")
+            print(f"{entry['group']:26s} {entry['devices']:3d} {entry['sizes']:>16s} {entry['gm_over_id']:5.1f} "
+                  f"{entry['sigma_current_pct']:5.2f} {entry['half_gain_diff_pct']:7.3f} "
+                  f"{100 * entry['half_gain_diff_pct_share']:5.1f}% {entry['half_lag_diff_deg']:7.3f} "
+                  f"{100 * entry['half_lag_diff_deg_share']:5.1f}% {entry['quad_deg']:6.3f} {entry['f_loop_mhz']:6.4f}")
+        print(f"{'all':26s} {len(rows):3d} {'':16s} {'':5s} {'':5s} {totals['half_gain_diff_pct']:7.3f} {'':6s} "
+              f"{totals['half_lag_diff_deg']:7.3f} {'':6s} {totals['half_lag_diff_deg'] / 2:6.3f} "
+              f"{totals['f_loop_mhz']:6.4f}")
+        print("half_lag_diff per 1% of current (of capacitance for a MIM), cell a and cell b:")
+        for label, names in (("I_K (XPK)", ["xpk"]), ("I_tau (XMPT)", ["xmpt"]), ("MIM, all units", ["xc1", "xc2", "xc3"])):
+            slopes = [sum(row["half_lag_per_pct"] for row in rows
+                          if row["device"] in [f"xcore.{state}.{name}" for name in names]) for state in STATE_CELLS]
+            print(f"  {label}: " + ", ".join(f"{slope:.3f} deg" for slope in slopes))
         print(f"{name}_sigma_half_gain_diff_pct = {totals['half_gain_diff_pct']:.4g}")
         print(f"{name}_sigma_half_lag_diff_deg = {totals['half_lag_diff_deg']:.4g}")
         print(f"{name}_sigma_quad_deg = {totals['half_lag_diff_deg'] / 2:.4g}")
