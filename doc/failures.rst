@@ -199,3 +199,12 @@ clipped output decays over milliseconds and the frequency drifts up to 12.8 kHz 
 run, where the amplitude is read (1.80 to 1.83 uA). The tuning reads the frequency of a core that
 has not settled. No fix is made yet: the settling of the amplitude loop on the slow ranges is the
 cause, and a longer tuning stretch would only hide it at a large CPU cost.
+
+Matching trial with copies of another length
+--------------------------------------------
+
+The first four-times sizing tried for matching (commit 719f548, reverted in ef9de9e) drew the tau
+and gain sources at 16/2 and 20.8/2 while their reference XPB stayed at 8/1. The same W/L at
+another length has another threshold, so I_tau fell from 2.8 to 2.0 uA and f_loop from 5.10 to
+3.45 MHz, which first read as the cost of the area. The second trial (cc32918) scaled every copy
+on PB together with XPB, and the cells bench's own copies with them.

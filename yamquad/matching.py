@@ -203,7 +203,8 @@ def nominal(folder, pdk_root, cells_folder, device, steers, band):
 def settled_steer(folder, pdk_root, cells_folder, device, band):
     """VK at which the nominal loop gain is one, as the amplitude loop holds it."""
     steers = [K_ONE_VK, K_ONE_VK - 0.02]
-    gains = [math.log(result["loop_gain"]) for result in nominal(folder, pdk_root, cells_folder, device, steers, band)]
+    results = nominal(folder, pdk_root, cells_folder, device, steers, band)
+    gains = [math.log(result["loop_gain"]) for result in results]
     for _ in range(4):
         vk = steers[-1] - gains[-1] * (steers[-1] - steers[-2]) / (gains[-1] - gains[-2])
         steers.append(vk)
@@ -275,7 +276,8 @@ def write_csv(path, rows):
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         for row in rows:
-            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value
+                             for key, value in row.items()})
 
 
 def main(argv=None):
@@ -304,8 +306,8 @@ def main(argv=None):
     cases = [(devices[0].target, 0.0)]
     for device in devices:
         if device.is_mim:
-            area = (device.width + constants["sw_cap_mim_dw"] * 1e6) * (device.length + constants["sw_cap_mim_dw"] * 1e6)
-            step = CAP_STEP * constants["sw_cap_mim_ca"] * area
+            grown = constants["sw_cap_mim_dw"] * 1e6
+            step = CAP_STEP * constants["sw_cap_mim_ca"] * (device.width + grown) * (device.length + grown)
         else:
             step = VT_STEP
         cases += [(device.target, step), (device.target, -step)]
@@ -335,14 +337,17 @@ def main(argv=None):
             print(f"{entry['group']:26s} {entry['devices']:3d} {entry['sizes']:>16s} {entry['gm_over_id']:5.1f} "
                   f"{entry['sigma_current_pct']:5.2f} {entry['half_gain_diff_pct']:7.3f} "
                   f"{100 * entry['half_gain_diff_pct_share']:5.1f}% {entry['half_lag_diff_deg']:7.3f} "
-                  f"{100 * entry['half_lag_diff_deg_share']:5.1f}% {entry['quad_deg']:6.3f} {entry['f_loop_mhz']:6.4f}")
+                  f"{100 * entry['half_lag_diff_deg_share']:5.1f}% {entry['quad_deg']:6.3f} "
+                  f"{entry['f_loop_mhz']:6.4f}")
         print(f"{'all':26s} {len(rows):3d} {'':16s} {'':5s} {'':5s} {totals['half_gain_diff_pct']:7.3f} {'':6s} "
               f"{totals['half_lag_diff_deg']:7.3f} {'':6s} {totals['half_lag_diff_deg'] / 2:6.3f} "
               f"{totals['f_loop_mhz']:6.4f}")
         print("half_lag_diff per 1% of current (of capacitance for a MIM), cell a and cell b:")
-        for label, names in (("I_K (XPK)", ["xpk"]), ("I_tau (XMPT)", ["xmpt"]), ("MIM, all units", ["xc1", "xc2", "xc3"])):
+        for label, names in (("I_K (XPK)", ["xpk"]), ("I_tau (XMPT)", ["xmpt"]),
+                             ("MIM, all units", ["xc1", "xc2", "xc3"])):
             slopes = [sum(row["half_lag_per_pct"] for row in rows
-                          if row["device"] in [f"xcore.{state}.{name}" for name in names]) for state in STATE_CELLS]
+                          if row["device"] in [f"xcore.{state}.{name}" for name in names])
+                      for state in STATE_CELLS]
             print(f"  {label}: " + ", ".join(f"{slope:.3f} deg" for slope in slopes))
         print(f"{name}_sigma_half_gain_diff_pct = {totals['half_gain_diff_pct']:.4g}")
         print(f"{name}_sigma_half_lag_diff_deg = {totals['half_lag_diff_deg']:.4g}")

@@ -103,4 +103,5 @@ the `signoff` command. The kit is found under `$PDK_ROOT`.
 `make signoff` runs `signoff run signoff/yamquad.toml` over every corner, and `.ci/run` does
 all of the above from a fresh checkout. The benches are listed with their CPU times in
 doc/benches.rst, the design review in doc/design_review.rst and the failures met while building
-in doc/failures.rst.
+in doc/failures.rst. `make matching` splits the mismatch of the loop's halves by device group, as
+recorded in doc/matching.rst.
