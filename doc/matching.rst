@@ -44,9 +44,10 @@ Run
 
 ``make matching`` runs ``python3 -m yamquad.matching --out build/matching --jobs 2``. It writes
 the run folders and the netlist includes beside a copy of benches/matching.sp, prints the group
-tables and leaves devices_*.csv and groups_*.csv. The figures below come from commit d319901,
-schematic, tt, 27 C, 1.8 V, in about 5 minutes on two cores. The samples are
-``signoff sim signoff/yamquad.toml cells --corner tt -j 2`` (20 samples) on the same cells.
+tables and leaves devices_*.csv and groups_*.csv. The figures below come from commit d319901
+(a rerun at 666fa25 prints the same figures), schematic, tt, 27 C, 1.8 V, in about 5 minutes on
+two cores. The samples are ``signoff sim signoff/yamquad.toml cells --corner tt -j 2``
+(20 samples) on the same cells.
 
 Groups
 ------
