@@ -11,7 +11,7 @@ XDX IDUMP IDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 * TAIL MIRRORS
 * IT arrives as I_B/4 and is split in units of I_B/32, so every rate below follows the tuning.
 XTD IT IT VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ eight units of w=2
-XTI TIS IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ integrator tail, I_B/32
+XTI TIS IT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ integrator tail, 3 I_B/64
 XTS TI RUN TIS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The proportional tail runs through the hold, since the preset follows VKR. A tail switched at the
 * release kicked VKR by 30 mV.
@@ -38,11 +38,11 @@ XCA6 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * FAST ATTACK
 * A core that starts clipped reads as 1.5 to 2.5 times the reference, and the integrator alone
-* would unwind C_AGC for hundreds of cycles. Above about 1.5 IR this path sinks another I_B/8
-* from VK.
+* would unwind C_AGC for hundreds of cycles. Above about 1.35 IR this path sinks another I_B/8
+* from VK, which also clips a start overshoot.
 * It stays off at the loop's operating point and in a 10% reference step.
 XAD ATN IDET VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ IDET / 8
-XAR ATR IR VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58      $ 1.4 IR / 8
+XAR ATR IR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ 1.2 IR / 8
 XAP1 ATR ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAP2 ATN ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAI1 ATK ATN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -68,8 +68,10 @@ XCR VKR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                  
 
 * STANDBY BIAS OF VKR
 * With IT at zero the reference holds VKR where the preset core at 5 uA on divide-by-1 puts it,
-* so a start at the top setting needs no slewing of C_AGC. The leg stays on for 0.5 us after
+* so a start at the top setting needs no slewing of C_AGC. The leg stays on for about 0.6 us after
 * HOLD falls and gives only what the fixed part still lacks, so VKR does not dip while IT rises.
+* It must end well inside the hold timer: at 1.1 us it ended as a 5 MHz timer ran out, VKR fell
+* 32 mV after VK had been preset, and the core started at k g near 1.15 and clipped at 3.3 uA.
 XSN1 SBS IR VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.86 as=1.86 pd=13.0 ps=13.0    $ IR / 6.25, the held VKR current at 5 uA
 XSN2 SBP LEG SBS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP1 SBP SBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,25 +79,31 @@ XSP2 VKR SBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XSP3 SBP PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ takes the fixed part off the leg
 XLD1 LD HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLD2 LD IR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ IR / 8
-XCL LD VSS sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+XCL LD VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 XLG1 LEG_N LD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLG2 LEG_N LD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLG3 LEG LEG_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLG4 LEG LEG_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRESET
-* While the core is held, a symmetric OTA with a 5:2 input pair holds VK at n V_T ln 2.5 above
-* VKR, which gives k = 1.13 and a loop gain k g of 1.08 with g = 0.960. The pair stays in weak
-* inversion and its 3-sigma offset is about 4 mV against the 34 mV step. Its tail is IR from the
-* reference and its output mirrors give 4, so it settles C_AGC with 0.3 us and slews it at
-* 0.24 V/us on every range.
-XB1 BM VKR BT VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58      $ five units
-XB2 BN VK BT VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ two units
+* While the core is held, a symmetric OTA with a 4:3 input pair holds VK at n V_T ln 4/3, about
+* 12 mV, above VKR. The running core settles about 11 mV below VKR, so the preset starts it about
+* 23 mV above its operating point, a loop gain k g of about 1.08. The pair stays in weak inversion
+* and its 3-sigma offset of about 4 mV moves k g by about 0.014. Its tail is IR from the
+* reference and its output mirrors give 8, so it settles C_AGC with about 0.25 us and slews it at
+* about 0.5 V/us on every range. With mirrors of 4 it trailed a moving VKR by 20 mV at a 5 MHz
+* release.
+XB1 BM VKR BT VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58      $ four units
+XB2 BN VK BT VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58       $ three units
 XB3 BM BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ low-threshold loads keep the pair saturated at 1.62 V
-XB4A VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ output mirrors of four units, for 80 uS
+XB4A VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ output mirrors of eight units
 XB4B VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB4C VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB4D VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4E VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4F VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4G VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4H VK BM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB5 BN BN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB6 BO BN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB7 BO BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -103,9 +111,15 @@ XB8A VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.
 XB8B VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB8C VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB8D VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB8E VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB8F VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB8G VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB8H VK BO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The mirrors are switched off at their gates together, so the follower leaves no charge on VK.
 * BT rises about 0.3 V when the tail opens and lifts VKR through XB1. The falling HOLDC takes
-* the same charge back through XCQ, which halves the kick on VKR at the release.
+* the same charge back through XCQ. The kick left on VKR at the release is +10 to +17 mV at 2 and
+* 5 MHz, which only slows the start; at 2.8 x 2.8 um it turned to -24 mV at 2 MHz and the core
+* overshot to 1.6 uA.
 XCQ HOLDC VKR sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XBK1 BM HOLDC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBK2 BN HOLDC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -128,9 +142,10 @@ XW8 HIGH RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 
 * HOLD TIMER
 * Precharged while HOLD is high, then discharged by I_B/16, so the hold ends after the same
-* number of core cycles (about five) on every range, and later if the bias is still rising.
+* number of core cycles (about ten) on every range, and later if the bias is still rising. Ten
+* leave VKR settled behind the standby leg and VK behind the follower at the top setting.
 XTR TM HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, so its leakage only delays
-XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
 * PRESET TIMER
 * VK passes through the window while it tracks a moving VKR, so READY needs it inside for
