@@ -35,8 +35,8 @@ XQS3 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps
 
 * OUTPUT MIRRORS
 * The four gates on PO are charged through the diode, whose conductance follows the signal, so
-* their charge is a distortion of its own. At w=4 l=1 that added 0.5% of second and third
-* harmonic at 2 MHz, and a quarter of the area keeps the same W/L and swing.
+* their charge is a distortion of its own. At w=4 l=1 it was most of the stage's third harmonic
+* at 2 MHz. A quarter of the area keeps the W/L and the swing.
 XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPI D PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ pushes I_N + i_out against the I_N sink
 XPP RP PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,9 +73,9 @@ XKY Y ONI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * open pin. Only the difference current crosses the switches. At the release the steering
 * gates slew over about 50 ns, so the charge of D reaches the pin spread out. They switch to
 * MID within a few nanoseconds when HOLD rises, ahead of the delayed parking of I_N and I_B.
-* The pin switches are wide because the signal crosses them. At w=0.42 they held D 175 mV off
-* the pin at ss_cold and 1.62 V, where the PMOS is all but off, and the I_N sink and the push
-* copy lost their output resistance to that swing (4.5% THD from the stage alone).
+* The pin switches are wide because the signal crosses them. At w=0.42 D swung up to 175 mV
+* off the pin at ss_cold and 1.62 V, where the PMOS is all but off, and the I_N sink and the
+* push copy lost current to that swing (5.2% THD from the stage alone).
 XSON D HS_N IOUT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSOP D HS IOUT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSMN D HS MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -68,6 +68,11 @@ schematic.
        test current into one state node at a time
      - tau, gain and excess phase of each cell, gain and phase difference of the loop's halves
      - 1.3 s a run
+   * - outstage
+     - both output stages and the rectifier alone, from ideal class-A inputs at 2 MHz
+       (I_B = 1.1 uA, I_N = 2 uA, m = 0.5 at every corner), 6 us
+     - amp_ua, thd_pct, h2_pct to h5_pct
+     - 7 s a run
    * - modes
      - start-up, divide-by-4 from 60 us to 300 us, AGC_EN low from 360 us to 420 us
      - settle_cycles, amp_ua, VK range

@@ -202,14 +202,18 @@ class Cycles:
         edges = self.edges[-crossings:]
         return (crossings - 1) / (edges[-1] - edges[0])
 
-    def thd_pct(self):
+    def harmonics_pct(self):
+        """Harmonics 2 to 9 over the last THD cycles, in % of the fundamental."""
         self.require(THD_CYCLES, "THD")
         start, stop = self.edges[-THD_CYCLES - 1], self.edges[-1]
         count = THD_CYCLES * THD_POINTS
         grid = start + (stop - start) * np.arange(count) / count
         spectrum = np.abs(np.fft.rfft(np.interp(grid, self.time, self.signal)))
         harmonics = spectrum[[THD_CYCLES * order for order in THD_HARMONICS]]
-        return 100 * math.sqrt(np.sum(harmonics ** 2)) / spectrum[THD_CYCLES]
+        return 100 * harmonics / spectrum[THD_CYCLES]
+
+    def thd_pct(self):
+        return math.sqrt(np.sum(self.harmonics_pct() ** 2))
 
 
 def quadrature_phase_deg(in_phase, quadrature):
@@ -373,6 +377,16 @@ def measure(kind, waves, vdd=None):
         else:
             figures.append(("f_khz", in_phase.frequency() / 1e3))
 
+    elif kind == "outstage":
+        phases = [Cycles(time, waves.column(name), name) for name in ("iouti", "ioutq")]
+        for cycles in phases:
+            figures.append(("amp_ua", cycles.final_amplitude() * 1e6))
+        for cycles in phases:
+            figures.append(("thd_pct", cycles.thd_pct()))
+        for order in (2, 3, 4, 5):
+            for cycles in phases:
+                figures.append((f"h{order}_pct", cycles.harmonics_pct()[order - THD_HARMONICS[0]]))
+
     elif kind == "openloop":
         # A dead output still gets its final peak here, because this row records how the open loop ends.
         for name in ("iouti", "ioutq"):
@@ -417,7 +431,7 @@ def measure(kind, waves, vdd=None):
     return figures, None
 
 
-KINDS = ("top", "osc2m", "amp", "openloop", "agcstep", "modes")
+KINDS = ("top", "osc2m", "amp", "outstage", "openloop", "agcstep", "modes")
 
 
 def main(argv=None):
