@@ -35,8 +35,8 @@ XQS3 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps
 
 * OUTPUT MIRRORS
 * The four gates on PO are charged through the diode, whose conductance follows the signal, so
-* their charge is a distortion of its own. At w=4 l=1 it was most of the stage's third harmonic
-* at 2 MHz. A quarter of the area keeps the W/L and the swing.
+* their charge is a distortion of its own. At w=4 l=1 it was about half of the stage's third
+* harmonic at 2 MHz. A quarter of the area keeps the W/L and the swing.
 XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPI D PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ pushes I_N + i_out against the I_N sink
 XPP RP PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
