@@ -269,7 +269,9 @@ In the whole circuit the stage now adds 0.22% of h2 and 0.32% of h3 to each phas
 0.88% and 0.67%. I rose from 0.76% to 0.92%, because the stage no longer cancels the h2 of XA.
 The stage still misses its 0.2% share at tt. The h2 left is the balance of the expansion against
 the drain modulation of XQO, and holding the V_DS of XQO (which needs a lower VREF to leave room
-for a cascode) is the next step. The stage's gain is 0.90, so the amplitude loop runs the core
+for a cascode) is the next step. A first try, with cascodes gated by INN on XQN, XQO and the I_N
+sinks and a low-V_T mirror to lift PO, gave 1.96% at tt in the stage bench and an output DC of
+0.42 uA, and was not kept. The stage's gain is 0.90, so the amplitude loop runs the core
 at m = 0.56 for 1 uA out.
 
 The second harmonic that is left comes from yq_core and grows with the core's modulation index.
@@ -290,4 +292,8 @@ clip at about -2 and +1.7 uA both before and after, with the amplitude loop out 
 after). That is a fault of the core and the amplitude loop at the slow corners, not of the
 output stage. The shorter mirror moved the output DC at ff_hot from
 0.17 uA to 0.23 uA against 0.1 uA (the osc2m_dc row was missed before), and at tt from -0.092 uA
-to -0.070 uA. The mismatch samples were not run.
+to -0.070 uA. At tt top and amp5m were run before (10abdbf) and after (f293dba). top settled in
+150 cycles against 146 before, with the start peak at 3.78 uA against 4.10 uA and the same
+8.04 MHz. amp5m tuned itself to 4.92 MHz and read 1.09 to 1.10 uA at 298 uW, where before its
+tuning stretch gave 6.30 MHz at a lower ITUNE and 1.52 to 1.71 uA, so the two are not alike. The
+mismatch samples and the other benches were not run.
