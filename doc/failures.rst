@@ -203,14 +203,14 @@ cause, and a longer tuning stretch would only hide it at a large CPU cost.
 Harmonic distortion at 2 MHz
 ----------------------------
 
-osc2m at tt gave 0.76% THD on I and 1.81% on Q against 1% (`signoff sim signoff/yamquad.toml
-osc2m --corner tt -j 1 --samples 0` on commit 10abdbf, schematic), at 1.12 uA of output and a
-modulation index of 0.64 in the core. To find where each harmonic enters, we ran the deck of that
-run with 0 V sources in series with XA and XB, with the drains of XQO, XPI, XQS1 and XQN in yq_out
-and with the output pair, input device and XQO2 of each cell, and with the state, reference and
-output nodes saved. That instrumented deck is not kept in the repository. The table gives the
-harmonics in % of the fundamental over the last 8 cycles, before (10abdbf) and after (71a96de)
-the fix below, both at tt.
+osc2m at tt gave 0.76% THD on I and 1.81% on Q against 1% (`signoff sim signoff/yamquad.toml osc2m
+--corner tt -j 1 --samples 0` on commit 10abdbf, schematic), at 1.12 uA of output and a modulation
+index of 0.64 in the core. To find where each harmonic enters, we ran the deck of that run with 0 V
+sources in series with XA and XB, with the drains of XQO, XPI, XQS1 and XQN in yq_out and with the
+output pair, input device and XQO2 of each cell, and with the state, reference and output nodes
+saved. That instrumented deck is not kept in the repository. The table gives the harmonics in % of
+the fundamental over the last 8 cycles, before (10abdbf) and after (71a96de) the fix below, both at
+tt.
 
 ================================  ============  ============  ============  ============
 Point (I / Q)                     h2            h3            h4            THD
@@ -225,13 +225,12 @@ output pin, before                0.27 / 1.65   0.62 / 0.73   0.34 / 0.04   0.76
 output pin, after                 0.85 / 1.75   0.30 / 0.46   0.18 / 0.09   0.92 / 1.81
 ================================  ============  ============  ============  ============
 
-The state currents and the core's copies carry most of the second harmonic, so it enters in
-yq_core (see below). The output stage adds the same error to both phases, 0.88% of h2 and 0.67%
-of h3 before the fix, taken as the difference of the harmonic phasors at the pin and at XA or XB.
-That h2 lies nearly opposite to the h2 of XA and cancels most of it on I. The h2 of XB lies 115
-degrees away, so Q keeps it. This is the whole difference between I and Q, because the two
-stages, their loads and the rectifier's inputs are alike. The fifth harmonic stays under 0.12% at
-every point.
+The state currents and the core's copies carry most of the second harmonic, so it enters in yq_core
+(see below). The output stage adds the same error to both phases, 0.88% of h2 and 0.67% of h3
+before the fix, taken as the difference of the harmonic phasors at the pin and at XA or XB. That h2
+lies nearly opposite to the h2 of XA and cancels most of it on I. The h2 of XB lies 115 degrees
+away, so Q keeps it. This is the whole difference between I and Q, because the two stages, their
+loads and the rectifier's inputs are alike. The fifth harmonic stays under 0.12% at every point.
 
 The outstage bench drives both stages and the rectifier from ideal class-A inputs at the plan's
 operating point (I_B = 1.1 uA, I_N = 2 uA, m = 0.5, 2 MHz), so every harmonic at its pins is the
@@ -242,19 +241,19 @@ stage's error:
   against W/L 32 at 1.8 uA), which expands the law. With the drain of XQO and the IBX node held
   ideal this gives 1.2% of h2 at the normalizer output at m = 0.64.
 - The drain of XQO is PO, which swings 50 mV with the log of the current, and its drain-induced
-  barrier lowering compresses the law by about two thirds as much. The two largely cancel, so matching the
-  inversion coefficients alone (XQA and XQB at w=8) raised h2 and was not kept.
-- The diode of the output mirror (four w=4 l=1 PMOS gates on PO) is charged through a
-  conductance that follows the signal. This was about half of the stage's h3.
-- The pin switches (w=0.42) put about 30 kOhm between D and the pin at tt, and far more at
-  ss_cold and 1.62 V, where their PMOS is all but off. D swung 55 mV at tt and up to 175 mV at
-  ss_cold (m = 0.64), and the I_N sink and the push copy lost current to that swing.
+  barrier lowering compresses the law by about two thirds as much. The two largely cancel, so
+  matching the inversion coefficients alone (XQA and XQB at w=8) raised h2 and was not kept.
+- The diode of the output mirror (four w=4 l=1 PMOS gates on PO) is charged through a conductance
+  that follows the signal. This was about half of the stage's h3.
+- The pin switches (w=0.42) put about 30 kOhm between D and the pin at tt, and far more at ss_cold
+  and 1.62 V, where their PMOS is all but off. D swung 55 mV at tt and up to 175 mV at ss_cold (m =
+  0.64), and the I_N sink and the push copy lost current to that swing.
 
-The fix is in yq_out: the output mirror is w=2 l=0.5 (same W/L, a quarter of the gate area) and
-the pin switches are w=8. The mirror keeps its W/L and the switches carry only the output, so
-the supply current of the stage is as before (not measured). The stage alone gives, from
-`signoff sim signoff/yamquad.toml outstage --corner C -j 1 --samples 0` on commit f293dba, and
-with the same bench on the cells of 10abdbf for the figures before (THD with h2 and h3, in %):
+The fix is in yq_out: the output mirror is w=2 l=0.5 (same W/L, a quarter of the gate area) and the
+pin switches are w=8. The mirror keeps its W/L and the switches carry only the output, so the
+supply current of the stage is as before (not measured). The stage alone gives, from `signoff sim
+signoff/yamquad.toml outstage --corner C -j 1 --samples 0` on commit f293dba, and with the same
+bench on the cells of 10abdbf for the figures before (THD with h2 and h3, in %):
 
 =========  =====================  =====================
 Corner     Before                 After
@@ -266,34 +265,33 @@ ff_hot     0.66 (0.57, 0.33)      0.20 (0.05, 0.19)
 =========  =====================  =====================
 
 In the whole circuit the stage now adds 0.22% of h2 and 0.32% of h3 to each phase, in place of
-0.88% and 0.67%. I rose from 0.76% to 0.92%, because the stage no longer cancels the h2 of XA.
-The stage still misses its 0.2% share at tt. The h2 left is the balance of the expansion against
-the drain modulation of XQO, and holding the V_DS of XQO (which needs a lower VREF to leave room
-for a cascode) is the next step. A first try, with cascodes gated by INN on XQN, XQO and the I_N
-sinks and a low-V_T mirror to lift PO, gave 1.96% at tt in the stage bench and an output DC of
-0.42 uA, and was not kept. The stage's gain is 0.90, so the amplitude loop runs the core
-at m = 0.56 for 1 uA out.
+0.88% and 0.67%. I rose from 0.76% to 0.92%, because the stage no longer cancels the h2 of XA. The
+stage still misses its 0.2% share at tt. The h2 left is the balance of the expansion against the
+drain modulation of XQO, and holding the V_DS of XQO (which needs a lower VREF to leave room for a
+cascode) is the next step. A first try, with cascodes gated by INN on XQN, XQO and the I_N sinks
+and a low-V_T mirror to lift PO, gave 1.96% at tt in the stage bench and an output DC of 0.42 uA,
+and was not kept. The stage's gain is 0.90, so the amplitude loop runs the core at m = 0.56 for 1
+uA out.
 
 The second harmonic that is left comes from yq_core and grows with the core's modulation index.
-With 0.3 uA added into IDET in the instrumented deck, the output fell to 0.86 uA (m = 0.48) and
-the copies gave 0.80% (XA) and 1.36% (XB) of h2, so Q misses 1% even at the plan's m = 0.5. Each
-cell's I_K (the current of XQO2) carries 12 to 14 nA at f, 1.2 to 1.4% of its value. Since I_K
-multiplies the state, that alone is worth about 0.65% of h2 (half the ripple, an estimate). We
-expect the cause in the capacitance of DK, which the forcing of XQO2 moves with the signal, but
-did not isolate it. Each cell's VR carries 0.7 mV at f, but 10 pF on VRA and
-VRB cut that to 0.11 mV and left the h2 of the copies as it was (1.14% and 1.82% against 1.06%
-and 1.68%), so VR is not the cause. The amplitude loop is not a cause either: VK carries 3.5 uV at 4f, a ripple of about
-1e-5 in k. The rectifier reaches the outputs only through VK and was left alone.
+With 0.3 uA added into IDET in the instrumented deck, the output fell to 0.86 uA (m = 0.48) and the
+copies gave 0.80% (XA) and 1.36% (XB) of h2, so Q misses 1% even at the plan's m = 0.5. Each cell's
+I_K (the current of XQO2) carries 12 to 14 nA at f, 1.2 to 1.4% of its value. Since I_K multiplies
+the state, that alone is worth about 0.65% of h2 (half the ripple, an estimate). We expect the
+cause in the capacitance of DK, which the forcing of XQO2 moves with the signal, but did not
+isolate it. Each cell's VR carries 0.7 mV at f, but 10 pF on VRA and VRB cut that to 0.11 mV and
+left the h2 of the copies as it was (1.14% and 1.82% against 1.06% and 1.68%), so VR is not the
+cause. The amplitude loop is not a cause either: VK carries 3.5 uV at 4f, a ripple of about 1e-5 in
+k. The rectifier reaches the outputs only through VK and was left alone.
 
-osc2m at the other corners (same command, 10abdbf before, 71a96de after, f293dba for ss_hot)
-gave 0.61% and 1.12% at ff_hot before, 0.98% and 1.19% after. At ss_cold and ss_hot the outputs
-clip at about -2 and +1.7 uA both before and after, with the amplitude loop out of control (THD
-17 to 83% at ss_cold before and 17 to 75% after, and at ss_hot no figure before and 104 to 160%
-after). That is a fault of the core and the amplitude loop at the slow corners, not of the
-output stage. The shorter mirror moved the output DC at ff_hot from
-0.17 uA to 0.23 uA against 0.1 uA (the osc2m_dc row was missed before), and at tt from -0.092 uA
-to -0.070 uA. At tt top and amp5m were run before (10abdbf) and after (f293dba). top settled in
-150 cycles against 146 before, with the start peak at 3.78 uA against 4.10 uA and the same
-8.04 MHz. amp5m tuned itself to 4.92 MHz and read 1.09 to 1.10 uA at 298 uW, where before its
-tuning stretch gave 6.30 MHz at a lower ITUNE and 1.52 to 1.71 uA, so the two are not alike. The
-mismatch samples and the other benches were not run.
+osc2m at the other corners (same command, 10abdbf before, 71a96de after, f293dba for ss_hot) gave
+0.61% and 1.12% at ff_hot before, 0.98% and 1.19% after. At ss_cold and ss_hot the outputs clip at
+about -2 and +1.7 uA both before and after, with the amplitude loop out of control (THD 17 to 83%
+at ss_cold before and 17 to 75% after, and at ss_hot no figure before and 104 to 160% after). That
+is a fault of the core and the amplitude loop at the slow corners, not of the output stage. The
+change moved the output DC at ff_hot from 0.17 uA to 0.23 uA against 0.1 uA (the osc2m_dc row was
+missed before), and at tt from -0.092 uA to -0.070 uA. At tt top and amp5m were run before
+(10abdbf) and after (f293dba). top settled in 150 cycles against 146 before, with the start peak at
+3.78 uA against 4.10 uA and the same 8.04 MHz. amp5m tuned itself to 4.92 MHz and read 1.09 to 1.10
+uA at 298 uW, where before its tuning stretch gave 6.30 MHz at a lower ITUNE and 1.52 to 1.71 uA,
+so the two are not alike. The mismatch samples and the other benches were not run.
