@@ -22,11 +22,12 @@ XTT TM IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XTU TU IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ preset timer, I_B/16
 
 * INTEGRATOR OTA
-* The pairs run at I_B/64 a side with W/L 24, IC below 0.01 at 5 uA, so their tails keep about
-* 0.12 V under the weak-inversion detector. Short pairs and low-threshold mirrors keep the
-* detector and mirror poles above 4 MHz at 5 uA.
-XI1 ML IR TI VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XI2 VK IDET TI VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ a large detector current pulls VK down
+* The pairs run in weak inversion at W/L 24 and take low-threshold devices: with nfet_01v8 their
+* tails kept only 50 mV under the detector at ss_cold and 1.62 V, and the starved integrator left
+* a clipped core alone. Short pairs and low-threshold mirrors keep the detector and mirror poles
+* above 4 MHz at 5 uA.
+XI1 ML IR TI VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XI2 VK IDET TI VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ a large detector current pulls VK down
 XI3 ML ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XI4 VK ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCA1 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7                                   $ C_AGC, 24 pF in six units, puts the PI zero near f/170
@@ -56,8 +57,8 @@ XAS2 VK RUN AS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * two stacked weak-inversion diodes, which keep the gain at 2 n V_T per unit of ln I and lift
 * VKR far enough above the steering pair's V_GS for its tail. With the fixed part at 1.5 times
 * the pair's tail, VKR moves by about n V_T / 4 per unit of ln A.
-XP1 VDD IR TP VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XP2 PD IDET TP VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP1 VDD IR TP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP2 PD IDET TP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP3 PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP4 VKR PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF1 PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
