@@ -34,15 +34,16 @@ XQS2 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps
 XQS3 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * OUTPUT MIRRORS
-* The four gates on PO are charged through the diode, whose conductance follows the signal, so
-* their charge is a distortion of its own. At w=4 l=1 it was about half of the stage's third
-* harmonic at 2 MHz. A quarter of the area keeps the W/L and the swing.
-XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPI D PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ pushes I_N + i_out against the I_N sink
-XPP RP PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPY Y PO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYD Y Y VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ supplies 2 I_N - I_o
-XPM RM Y VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* l=1: the push copy's drain follows the pin and the supply, not its diode, and a quarter of the
+* area doubles the sigma of the output's DC. With w=2 l=0.5 only 4 of 20 mismatch samples gave a
+* 2 MHz oscillation in osc2m's tuning stretch, against 9 of 20 with these sizes (two runs a few
+* commits apart). The four gates on PO, charged through the diode, add some third harmonic.
+XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPI D PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ pushes I_N + i_out against the I_N sink
+XPP RP PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPY Y PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XYD Y Y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ supplies 2 I_N - I_o
+XPM RM Y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * STANDBY
 * With every range open I_B, X and I_N are zero, so every node of both pairs is parked at a
