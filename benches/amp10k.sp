@@ -10,10 +10,10 @@ Itune VB ITUNE {itune}
 Iref VB IREF 1u
 
 * LOGIC
-* EN rises at 2 us for the tuning stretch, falls at 1.3002 ms and rises again at 1.3032 ms for
-* the measured start-up at the tuned ITUNE.
+* EN rises at 2 us for the tuning stretch, falls at 2.0002 ms and rises again at 2.0032 ms for
+* the measured start-up at the tuned ITUNE. The hold timer runs about ten core cycles, 1 ms here.
 Xclock CLK RST_N yamquad_clock
-Ven EN_SRC 0 pwl(0 0 2u 0 2.005u {vdd} 1300.2u {vdd} 1300.205u 0 1303.2u 0 1303.205u {vdd})
+Ven EN_SRC 0 pwl(0 0 2u 0 2.005u {vdd} 2000.2u {vdd} 2000.205u 0 2003.2u 0 2003.205u {vdd})
 Ren EN_SRC EN 1k
 Ragc AGC_EN VDD 1k
 Rrange0 RANGE0 VDD 1k
@@ -33,18 +33,18 @@ set num_threads=1
 save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 
 * TUNING STRETCH
-* Three cycles after 560 us are enough, because the frequency follows I_B long before the
-* amplitude settles. The controller image runs once a process, so the run stops, takes the
+* Three cycles after 1.3 ms are enough, because the frequency follows I_B long before the
+* amplitude settles. HOLD is released near 1.05 ms at tt. The controller image runs once a process, so the run stops, takes the
 * new ITUNE and goes on.
-stop when time = 1300u
+stop when time = 2000u
 * The largest time step is a hundredth of the 100 us period, though the clock edges set it in
 * practice.
-tran 1u 11.9m 0 1u
+tran 1u 13.5m 0 1u
 * A failed measure leaves the zero in place, and the run ends there.
 let tfirst = 0
 let tlast = 0
-meas tran tfirst when i(Vli)=0 rise=2 td=560u
-meas tran tlast when i(Vli)=0 rise=5 td=560u
+meas tran tfirst when i(Vli)=0 rise=2 td=1300u
+meas tran tlast when i(Vli)=0 rise=5 td=1300u
 if tlast = 0
   echo "no oscillation in the tuning stretch"
   quit
@@ -54,7 +54,7 @@ echo "tuned ITUNE $&itune_tuned"
 alter Itune dc = $&itune_tuned
 
 * MEASURED STRETCH
-* HOLD releases near 1.82 ms and 100 cycles take 10 ms.
+* HOLD releases near 3.05 ms and 100 cycles take 10 ms.
 resume
 let iouti = i(Vli)
 let ioutq = i(Vlq)
