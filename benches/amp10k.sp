@@ -39,7 +39,7 @@ save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 stop when time = 2000u
 * The largest time step is a hundredth of the 100 us period, though the clock edges set it in
 * practice.
-tran 1u 13.5m 0 1u
+tran 1u 12.1m 0 1u
 * A failed measure leaves the zero in place, and the run ends there.
 let tfirst = 0
 let tlast = 0
@@ -54,7 +54,8 @@ echo "tuned ITUNE $&itune_tuned"
 alter Itune dc = $&itune_tuned
 
 * MEASURED STRETCH
-* HOLD releases near 3.05 ms and 100 cycles take 10 ms.
+* HOLD releases near 3.05 ms, and the record ends 100 cycles after the second EN edge. With a
+* record of 13.5 ms the runs ended about 30 minutes after they started, with no waveform.
 resume
 let iouti = i(Vli)
 let ioutq = i(Vlq)

@@ -173,6 +173,9 @@ unit of ln A well below the ripple pole.
      - f/4.7
      - 67.6
 
+These figures were taken with an integrator tail of I_B/32 and the first-cut core, before the
+tail went to 3 I_B/64 to shorten the start's tail, which moves the zero up by 1.5 times, to about
+f/140; the AC runs were not repeated. The step is judged by the agcstep and agcstep16 benches.
 The crossover stays between f/34 and f/41 and the margin between 64 and 70 degrees on both
 ranges and every corner, because every gain is a ratio of currents in weak inversion. The zero
 is read where the integral and proportional parts are equal, on a grid of 20 points a decade. The first
@@ -187,7 +190,7 @@ while every range switch is open. HOLD falls as soon as EN rises. yq_agc turns t
 HOLDC, the hold of the core, which rises with HOLD and falls on the later of two conditions:
 
 - Timer. TM is precharged while HOLD is high and then discharged by I_B/16 from IT. Its swing to
-  the threshold of a long inverter, about 1.1 V on 0.15 pF, takes about six core cycles on every
+  the threshold of a long inverter, about 1.1 V on 0.2 pF, takes about ten core cycles on every
   range, because both the discharge current and the core's frequency follow I_B. While the bias
   is still rising, IT is small and the timer runs late, never early.
 - Preset. The preset follower's two branch currents are each compared with 0.575 of its tail. AT
@@ -230,34 +233,35 @@ Standby
 IR flows in standby, because the reference mirror of yq_bias is not switched by RSEL. While HOLD
 is high, a leg from IR (IR/6.25, 0.23 uA) keeps the VKR stack where the held core at 5 uA on
 divide-by-1 puts it, and the preset follower, whose tail is IR, keeps VK at its preset above it.
-Neither node has to be restored after EN. The leg stays on for 0.5 us after HOLD falls (LD,
+Neither node has to be restored after EN. The leg stays on for about 0.6 us after HOLD falls (LD,
 discharged by IR/8) and gives only what the fixed part of the VKR current still lacks, so VKR
 does not dip while IT comes up. At lower tunings VKR then settles to its own level and the
-follower slews VK after it, at 0.24 V/us, within the timer's six cycles.
+follower slews VK after it, at about 0.5 V/us, within the timer's ten cycles. The leg must end
+well inside the timer at the top of each range (doc/failures.rst, Standby leg of VKR ending at the
+release).
 
 Preset
 ------
 
-The loop gain of the two cells is (k g)^2, so the preset is set as a loop gain: k g of 1.08 with
-g = 0.960 needs k = 1.125. The follower's input pair is five units against two in weak
-inversion, which holds VK at n V_T ln 2.5 (34 mV at tt) above VKR, and the steering law
-k = 1 + 0.3 tanh((VK - VKR)/(2 n V_T)) then gives k = 1.129 and k g = 1.083 on every corner and
-range, because both pairs are ratios in weak inversion. The operating point of the first-cut
-core does not follow this law exactly: its steering gives k = 1.048 at VK = VKR and 1.151 at
-the preset at 5 uA (tt), and 1.174 at 0.31 uA.
+The loop gain of the two cells is (k g)^2, so the preset is set as a loop gain near 1.08. The
+rebuilt core's halves have a gain of 1.056 at k = 1 at tt (cells bench), and the running core
+settles about 11 mV below VKR (top, tt). The follower's input pair is four units against three
+in weak inversion, which holds VK at n V_T ln 4/3, about 12 mV, above VKR, 23 mV above the
+operating point, and k g near 1.08 at tt. The halves' gain at k = 1 runs from 0.99 at ss_cold to
+1.12 at ff_hot, so the same preset gives k g from about 1.03 to 1.16 over the corners; a 5:2 pair
+(34 mV) started the rebuilt core at k g near 1.19, clipped.
 
-The follower's offset was estimated by hand from the kit's mismatch coefficients (about
-3.4 mV um for nfet_01v8, and 5 mV um taken for pfet_01v8_lvt): 0.5 mV from the input pair
-(80 and 32 um2), 0.8 and 1.0 mV referred from the two PMOS mirrors and 0.3 mV from the NMOS
-mirror, 1.4 mV sigma in all. Three sigma, 4 mV, is 12% of the step and moves k g by 0.013.
-No Monte Carlo run was made.
+The follower's offset was estimated by hand from the kit's mismatch coefficients for the 5:2
+pair (about 3.4 mV um for nfet_01v8, and 5 mV um taken for pfet_01v8_lvt): 1.4 mV sigma, of
+which 0.5 mV from the input pair. Three sigma, about 4 mV, moves k g by about 0.014. No Monte
+Carlo run was made, and the 4:3 pair (64 and 48 um2) was not estimated again.
 
 Fast attack and clamp
 ---------------------
 
 A core that starts clipped, or a preset well above what the core needs, leaves the loop far from
-its operating point, and the integrator alone moves VK at I_B/32 on 24 pF. A current comparator
-(IDET/8 against 1.4 IR/8, about 1.6 IR with its mirror errors) switches a further I_B/8 onto VK
+its operating point, and the integrator alone moves VK at 3 I_B/64 on 24 pF. A current comparator
+(IDET/8 against 1.2 IR/8, about 1.35 IR with its mirror errors) switches a further I_B/8 onto VK
 while the detector reads above that level, so VK falls five times faster. It is off while the
 core is held, at the loop's operating point and in the agcstep reference steps (10%).
 

@@ -23,7 +23,8 @@ rises again after the stop, so the measured stretch starts the chip from standby
 current. A reset between the stretches is not possible, because the Icarus image runs once a
 process.
 
-CPU times are single-thread user times at the typical corner, measured with the ten benches
+CPU times are single-thread user times at the typical corner of the first cut (commit 5a8a65d),
+except outstage, and were not measured again for the rebuilt blocks. They were measured with the ten benches
 running at once on eight cores, from `signoff sim signoff/yamquad.toml BENCH --corner tt --samples 0` on the
 schematic.
 
@@ -36,29 +37,34 @@ schematic.
      - Figures
      - CPU time
    * - top
-     - 5 uA on divide-by-1 for 45 us from EN
-     - f_mhz, settle_cycles, vds_margin_mv, vds_margin_start_mv
+     - 5 uA on divide-by-1, EN at 6 us once the controller's synchronizers have filled, 49 us
+     - f_mhz, settle_cycles, release_cycles, dc_ua, start_peak_ua, vds_margin_mv,
+       vds_margin_start_mv
      - 3 min 56 s
    * - osc2m
      - tuned to 2 MHz on divide-by-1, 130 us
-     - amp_ua, thd_pct, quad_err_deg, f_mhz
+     - amp_ua, thd_pct, quad_err_deg, f_mhz, dc_ua, start_peak_ua
      - 2 min 40 s
    * - amp5m
      - tuned to 5 MHz on divide-by-1, 68 us, with the supply current
-     - amp_ua, p_uw, f_khz
+     - amp_ua, p_uw, f_khz, dc_ua, start_peak_ua
      - 2 min 58 s
    * - amp200k
      - tuned to 200 kHz on divide-by-16, 982 us
-     - amp_ua, f_khz
+     - amp_ua, f_khz, dc_ua, start_peak_ua
      - 3 min 28 s
    * - amp10k
-     - tuned to 10 kHz on divide-by-64, 11.9 ms
-     - amp_ua, f_khz
+     - tuned to 10 kHz on divide-by-64, 12.1 ms (tuning stretch to 2 ms)
+     - amp_ua, f_khz, dc_ua, start_peak_ua
      - 2 min 52 s, ended after the tuning stretch
    * - agcstep
      - 5 uA on divide-by-1, ASTEP up at 40 us and down at 70 us
      - overshoot_pct
      - 8 min 34 s
+   * - agcstep16
+     - the same step at 5 uA on divide-by-16
+     - overshoot_pct
+     - not measured
    * - openloop
      - tuned with the loop on, then AGC_EN low, 108 us
      - amp_ua
@@ -91,3 +97,72 @@ The whole of .ci/run on a fresh clone of commit 5a8a65d took 1683 s (28 minutes)
 ran 44 tests and ended SIGNOFF OPEN; the signoff run took 1662 s, and amp10k at ss_cold was the
 one run left in its last minutes. The first whole run, with the earlier wrapper and steps,
 took 4165 s (69 minutes), and amp10k at ss_cold then ran into signoff's 30-minute time-out.
+
+Crossings
+---------
+
+`make crossings` runs cells and top at five crossings beyond the four signoff corners
+(benches/crossings.toml), outside CI. Run on commit 8813681, schematic, in build/crossings of a
+fresh clone. Each top figure is for both phases where two are printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 12 12 12 11 11
+
+   * - Crossing
+     - f (MHz)
+     - settle (cycles)
+     - start peak (uA)
+     - DC (uA)
+     - halves' gain at k = 1
+     - half gain diff (%)
+     - half lag diff (deg)
+   * - ss, 0 C, 1.98 V
+     - 7.76
+     - 74.4
+     - 1.87, 1.92
+     - +0.05, +0.04
+     - 1.086
+     - -0.147
+     - -0.033
+   * - ff, 70 C, 1.62 V
+     - 8.16
+     - 77.5
+     - 1.11, 1.12
+     - -0.14, -0.15
+     - 1.031
+     - -0.186
+     - 0.056
+   * - ff, 0 C, 1.98 V
+     - 9.53
+     - 96.0
+     - 2.07, 2.09
+     - +0.07, +0.06
+     - 1.101
+     - -0.183
+     - -0.067
+   * - ss, 70 C, 1.62 V, passives low
+     - 7.96
+     - 59.8
+     - 1.20, 1.21
+     - -0.14, -0.16
+     - 1.040
+     - -0.129
+     - 0.075
+   * - ff, 70 C, 1.98 V, passives high
+     - 6.80
+     - 161
+     - 2.69, 2.72
+     - +0.19, +0.19
+     - 1.093
+     - -0.179
+     - -0.087
+
+No block stops working at a crossing, and the halves stay within their rows at every one. Two
+figures follow the supply rather than the process: the halves' gain at k = 1 (0.99 at ss, 0 C,
+1.62 V against 1.086 at 1.98 V; 1.03 at ff, 70 C, 1.62 V against 1.12 at 1.98 V) and the settled
+DC of the outputs (-0.14 to -0.30 uA at 1.62 V, +0.04 to +0.19 uA at 1.98 V). Both point to a
+device whose drain follows the supply. The gain's spread is what spreads the preset's loop gain
+and makes the starts at 1.98 V overshoot (start peak 1.9 to 2.7 uA, settle 161 cycles with slow
+passives); those cases are covered by the settle, _dc and _start_peak rows at ff_hot and ss_cold
+and listed in signoff/pending, not added as rows of their own.

@@ -304,3 +304,80 @@ missed before), and at tt from -0.092 uA to -0.070 uA. At tt top and amp5m were 
 3.78 uA against 4.10 uA and the same 8.04 MHz. amp5m tuned itself to 4.92 MHz and read 1.09 to 1.10
 uA at 298 uW, where before its tuning stretch gave 6.30 MHz at a lower ITUNE and 1.52 to 1.71 uA,
 so the two are not alike. The mismatch samples and the other benches were not run.
+
+Controller clocked twice on a clock edge
+----------------------------------------
+
+The first benches bridged the controller's inputs with a band from 0.4 to 0.6 VDD. Where a time
+point fell inside the band the bridge passed an unknown value, and Icarus took 0 to x and x to 1
+as two rising edges. The controller then counted up to twice as fast as its clock, and HOLD fell
+5.25 us after EN at a 1 ns step, where the RTL gives 11.25 us. Every printed row passed. The
+bridge now has a single threshold at half the supply, and a project test compares the
+co-simulated edges with the RTL's at two steps.
+
+No 10 kHz cycles at the typical corner
+--------------------------------------
+
+amp10k at tt on commit 40e6f07 (schematic, tuning stretch with VK, VKR and both state nodes
+written out) shows the cause. In standby VKR sat at 0.917 V and the preset held VK 24 mV above
+it. HOLD fell 1.25 us after EN, long before the divide-by-64 bias of about 6 nA had settled, and
+VKR then fell with the log of its new current to 0.396 V within about 100 us. VK is moved only
+by the integrator, whose tail of I_B/16 (about 0.4 nA) slews the 24 pF of C_AGC at about
+37 mV/ms, so VK stayed about 0.2 V above VKR for milliseconds. k sat at its top, the core
+latched with both outputs clipped at +4.5 and +5.2 uA, and the tuning stretch found no zero
+crossing. ss_hot and ff_hot were not rerun for this note. The fix is the release of DR21: VKR
+biased in standby, and HOLD released only when the I_B timer has run and VK is at its preset.
+
+Preset set for the first-cut cell's gain
+----------------------------------------
+
+The 5:2 preset follower held VK 34 mV above VKR, a loop gain k g of 1.08 with the first-cut
+cell's g of 0.960. The rebuilt core's halves have a gain of 1.056 at k = 1 (cells bench, tt), and
+the running core settles about 11 mV below VKR, so the preset started the core 45 mV above its
+operating point, at k g near 1.19. top at tt (schematic, commit 10abdbf with the merged blocks)
+showed both outputs clipped at -4.1 and +3.0 uA from the release, a fall to 0.5 uA as the fast
+attack pulled VK down, and 146 cycles to settle. A 4:3 follower holds VK about 12 mV above VKR,
+k g near 1.08 at tt; the same run then settled in 54 cycles with a largest output of 1.15 uA.
+
+Standby leg of VKR ending at the release
+----------------------------------------
+
+amp5m's first stretch at tt (2.56 uA on divide-by-1, about 5 MHz; a copy of the deck that signoff
+wrote, with VK, VKR and the timer nodes written out) started at 3.3 uA. The leg that holds VKR at
+its 5 uA level in standby ended 1.1 us after HOLD fell, as the I_B timer of about six cycles ran
+out at that frequency. VKR fell 32 mV to its own level after VK had been preset, the follower (a
+time constant of about 0.5 us on C_AGC) did not follow in time, and the core started at k g near
+1.15. The leg now ends after about 0.6 us, the follower's output mirrors are doubled, and the
+timer runs about ten cycles; the same probe then started without overshoot.
+
+Preset that does not follow the halves' gain over the corners
+-------------------------------------------------------------
+
+The preset holds VK a fixed 12 mV above VKR, but the halves' gain at k = 1 runs from 0.99 at
+ss_cold to 1.12 at ff_hot (cells bench, schematic, commit 8813681), so the loop gain at the
+release runs from about 1.03 to 1.16. At ff_hot the core grows about 2.6 times a cycle, faster
+than the amplitude loop can follow. osc2m at ff_hot (a copy of the deck that signoff wrote at
+commit 8813681, tuning stretch with VK and VKR written out) clipped at -1.8 and +2.7 uA from the
+release, the fast attack and the integrator then drove VK 18 mV below its operating point, and
+the core fell to about 0.1 uA with the outputs offset by +0.22 uA, so they stopped crossing zero
+and the tuning stretch found no frequency. At ss_cold the start is slow instead, the integrator
+winds VK up by about 20 mV while the core grows, and the core then overshoots to 2.4 uA (top).
+No fix is made yet: the preset step must follow the halves' gain, for example from a replica of a
+half at the loop's operating point, and the planned fix was not designed in this round.
+
+Output mirror: headroom at ss_cold against matching
+---------------------------------------------------
+
+The output mirrors of yq_out were taken from w=4 l=1 to w=2 l=0.5 for third harmonic, and back.
+In the signoff run of commit 8813681 (w=2 l=0.5, schematic) top at ss_cold settled in 98.9
+cycles, but osc2m at ff_hot found no oscillation in its tuning stretch and only 4 of 20 osc2m
+mismatch samples at tt did. In the run of d3a2c58 (w=4 l=1) osc2m ran at every corner and 9 of the
+first 16 samples oscillated, but top at ss_cold (1.62 V, 0 C) started into clipping at about
+-2.7 and +2.3 uA and stayed there: VK sat 7 to 9 mV above VKR for the whole run, and the outputs'
+extra zero crossings read as 22.4 MHz. With the same start the l=0.5 mirrors, whose lower
+threshold leaves more V_DS, let the amplitude loop pull the core back; at l=1 the copies into
+the rectifier appear to run out of headroom while clipped, so IDET no longer reads the
+amplitude and the loop holds the latched state. This was read from the waveforms of top, not
+from the rectifier's own nodes. No size was found that does both in the time left; a start that
+does not overshoot (the preset note above) and a rectifier copy that keeps its V_DS when clipped
+are the fixes to try.
