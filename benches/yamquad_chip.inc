@@ -5,9 +5,12 @@
 .include build/cosim/yq_ctrl_cosim.inc
 
 * BENCH CLOCK
-* CLK at 1 MHz and RST_N released at 1 us, both through 1 kOhm with 5 ns edges.
+* CLK at 1 MHz with 50 ns edges and RST_N released at 1 us, both through 1 kOhm. Each corner of
+* a pulse is a breakpoint, after which ngspice restarts from a tenth of its last step: 5 ns edges
+* cost about 30 time points a clock period, and a 10 kHz run of 12 ms took over 30 minutes. The
+* edges cross VDD/2 at 0.2525 us and 0.7525 us, where the 5 ns edges crossed it.
 .subckt yamquad_clock CLK RST_N
-Vclk CLK_SRC 0 pulse(0 {vdd} 0.25u 5n 5n 0.495u 1u)
+Vclk CLK_SRC 0 pulse(0 {vdd} 0.2275u 50n 50n 0.45u 1u)
 Rclk CLK_SRC CLK 1k
 Vrst RST_SRC 0 pwl(0 0 1u 0 1.005u {vdd})
 Rrst RST_SRC RST_N 1k

@@ -381,3 +381,57 @@ amplitude and the loop holds the latched state. This was read from the waveforms
 from the rectifier's own nodes. No size was found that does both in the time left; a start that
 does not overshoot (the preset note above) and a rectifier copy that keeps its V_DS when clipped
 are the fixes to try.
+
+Integrator tails starved at the cold corner
+-------------------------------------------
+
+With standard-threshold integrator and proportional pairs (nfet_01v8, W/L 24 in weak inversion),
+the shared tails of both pairs kept only about 50 mV of drain voltage under the detector input at
+ss_cold and 1.62 V, read from the operating point of a copy of the top deck at that corner on the
+tree before commit 8813681 (schematic). The tail devices left saturation, the integrator's current
+collapsed, and after a start that overshot into clipping the loop no longer pulled VK down, so the
+clipped core was left alone. The pairs are now nfet_01v8_lvt at the same sizes, which gives the
+tails about a threshold's difference more headroom; the mirrors above them were already
+low-threshold. The latch at ss_cold that remains is a different fault (see the output mirror note).
+
+Faster start against the amplitude step
+---------------------------------------
+
+The integrator tail XTI went from I_B/32 to 3 I_B/64 (commit 616c133) to shorten the start, and
+top at tt settled in 41.9 cycles in the signoff run of commit d3a2c58. The same change raises the
+integrator gain by half and moves the PI zero up against the crossover, so the phase margin thins.
+agcstep at tt overshoots 23.1% on the upward step and 20.4% on the downward one in that run,
+against 12.6% and 10.7% with I_B/32 and a settle count of 87.8 cycles in the run before the change.
+The two rows pull the tail in opposite directions. A start that begins at the right loop gain
+(a preset that follows the halves' gain) would let the tail go back to I_B/32, and the row
+stays open until then.
+
+Tuning stretch ended inside the hold at 10 kHz
+----------------------------------------------
+
+Once the hold ended on the I_B timer (about ten core cycles on every range), the release at
+10 kHz came about 1 ms after EN. amp10k still took its tuning period from the first crossings after
+the EN edge and stopped its tuning stretch before the release, so the crossings it counted came
+from the held core and the bench reported no oscillation (DR20). The tuning stretch now measures
+three periods from 1.3 ms and ends at 2 ms, and the measured stretch runs 100 cycles after its own
+EN edge (commit d3a2c58).
+
+Main job failing CI on a missed row
+-----------------------------------
+
+signoff sim exits with status 1 whenever a row of the bench it runs is missed, whether or not the
+row is in signoff/pending. The first .ci/run on a clean clone of commit 6707c47 therefore stopped at
+`make main`, where osc2m misses thd at tt, and never reached signoff run. .ci/run now prints the
+main job's status and goes on; signoff run judges every row of that bench against the pending list
+(commit 7fb5d2a).
+
+Ten kilohertz run outlasting its time limit
+-------------------------------------------
+
+In the CI run of commit 7fb5d2a the amp10k runs at tt, ss_cold and ss_hot ended about 30 minutes
+after they started without a waveform, so the bench gave no figure and CI took 4163 s. The record
+is 12.1 ms, and a profile of its first 400 us at tt took 29.6 time points a microsecond: every
+corner of the clock pulse is a breakpoint, after which ngspice restarts from a tenth of its last
+step, and with 5 ns edges each edge cost about 15 points while the core at 10 kHz needs about one
+point a microsecond. Edges of 50 ns took 22.6 points a microsecond in the same profile. The bench
+clock now has 50 ns edges placed so that they cross VDD/2 at the times of the old ones.

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 EDGE = re.compile(r"^(hold|rsel0|rsel1) ([01]) ([0-9.]+)$")
 SIGNALS = ("hold", "rsel0", "rsel1")
-TOLERANCE_NS = 10      # bridge, inverters and 5 ns edges
+TOLERANCE_NS = 10      # bridge, inverters and clock edges
 
 
 def rtl_edges(tmp_path):
