@@ -434,4 +434,8 @@ is 12.1 ms, and a profile of its first 400 us at tt took 29.6 time points a micr
 corner of the clock pulse is a breakpoint, after which ngspice restarts from a tenth of its last
 step, and with 5 ns edges each edge cost about 15 points while the core at 10 kHz needs about one
 point a microsecond. Edges of 50 ns took 22.6 points a microsecond in the same profile. The bench
-clock now has 50 ns edges placed so that they cross VDD/2 at the times of the old ones.
+clock now has 50 ns edges placed so that they cross VDD/2 at the times of the old ones, and
+amp10k may run for 50 minutes. `signoff sim signoff/yamquad.toml amp10k --corner tt` on the tree
+after that change (schematic, with six other simulations sharing the eight cores) took 31 minutes
+and gave the bench's first figures: 10.8 kHz, 0.83 uA, a settled DC of 0.04 uA and a start peak
+of 2.0 uA.
