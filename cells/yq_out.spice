@@ -1,9 +1,13 @@
 .subckt yq_out VDD VSS XIN IBX INN IOUT RP RM ON HOLD
 
 * REFERENCE GATE
-* Both pairs take VREF on one side, so its value cancels and it needs no accuracy.
-XRP VREF OFFI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ about 1 uA while a range is selected
-XRN VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Both pairs take VREF on one side, so its value cancels, but S1 and S2 follow it and with them
+* the drain voltage of every pair device. XRP's current runs from 1.2 to 2.7 uA over the supply,
+* so VREF sits on two weak-inversion diodes and moves 75 mV from 1.62 to 1.98 V. On one
+* strong-inversion diode it moved 200 mV, and the output DC with it.
+XRP VREF OFFI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ 1.2 to 2.7 uA while a range is selected
+XRN VREF VREF VRM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.90 as=2.90 pd=20.58 ps=20.58  $ low V_T keeps S2 low enough for XQO at 1.62 V
+XRM VRM VRM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
 
 * INPUT PAIR
 * XQA carries I_B + i, forced by XFA; XQB is the I_B diode, so its gate falls by n V_T ln(X / I_B).
@@ -11,7 +15,7 @@ XQA XIN VREF S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XFA S1 XSH VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ wide, so XSH sits low
 * S1 rises to 0.45 V at 5 nA, so XFA is driven through a follower that keeps XIN a V_GS higher.
 XFF VDD XIN XSH VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ low V_T leaves the core's output copy in saturation at ss_cold and 1.62 V
-XFT XSH VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ follower sink, a copy of the VREF current
+XFT XSH VRM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ follower sink, half the VREF current
 XQB IBX IBX S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * While X is still below I_B at a start, S1 has no sink and IBX would rise to VDD, which turns
 * the output sink around. The clamp lets I_B into XIN instead; in operation IBX and XIN differ
@@ -26,10 +30,10 @@ XQN INN IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 p
 * unforced, and the output carried 11% of second harmonic.
 XFN S2 FG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLF VDD INN FG VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLS FG VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ a copy of the VREF current
+XLS FG VRM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ half the VREF current
 XKF FG OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQO PO VREF S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XQS1 D IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ I_N sink, takes the DC out of IOUT
+XQS1 PS IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ I_N sink, takes the DC out of IOUT
 XQS2 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XQS3 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -42,6 +46,26 @@ XPO PO PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XPI D PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ pushes I_N + i_out against the I_N sink
 XPP RP PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPY Y PO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* I_N SINK
+* XQO's drain is PO, a PMOS V_GS below VDD, and at l=0.5 its current moves about 20% per volt
+* of V_DS. With XQS1 draining into the pin at 0.9 V, the two differed by the supply's change,
+* and the output DC ran from -0.32 uA at 1.62 V to +0.12 uA at 1.98 V. XQS1 now drains into
+* XPS, a twin of XPO, so both sit at one V_DS at every supply. Half of it crosses to a cascoded
+* mirror of gain two into the pin, which saves 2 uA a stage; every ratio is a count of units,
+* because a w=2 diode against a w=4 copy gave 2.75 in place of 2. XCS filters the sink to DC,
+* because S2 carries the signal and the unfiltered copy added 0.5% of h2 at ss_cold.
+XPSA PS PS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPSB PS PS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS2 ND2 PS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCS PS VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                            $ 2 pF
+XNDC ND2 ND2 ND1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XND ND1 ND1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNOCA D ND2 NO1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ holds NO1 at the diode's voltage
+XNOCB D ND2 NO1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNOA NO1 ND1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNOB NO1 ND1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 XYD Y Y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ supplies 2 I_N - I_o
 XPM RM Y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -67,6 +91,7 @@ XK1 S1 OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 XK2 S2 OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKO PO ONI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKY Y ONI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKS PS ONI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT STEERING
 * While HOLD is high the stage runs, but the joined push and pull drains D are steered from the
