@@ -31,6 +31,10 @@ XQN INN IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 p
 XFN S2 FG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLF VDD INN FG VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLS FG VRM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ half the VREF current
+* XCI damps the forcing loop through XLF and XFN. Without it the stage alone gave 0.92% THD at
+* 2 MHz and 1.9% at 5 MHz at tt, and a core clipped to zero came out of clipping with INN and FG
+* overshooting, S2 pulled down and XQO spiking to 28 uA. 1 pF damped it too far (0.91% at 2 MHz).
+XCI INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                             $ 0.5 pF
 XKF FG OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQO PO VREF S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XQS1 PS IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ I_N sink, takes the DC out of IOUT

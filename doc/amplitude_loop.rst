@@ -5,9 +5,57 @@ The amplitude loop holds the output peak at IREF by steering the gain k of both 
 rectifier's mean IDET is compared with the reference IR in the log domain: both currents enter
 diodes in weak inversion (XDD, XDR), so the voltage between them is n V_T ln(IDET/IR). An
 integrating OTA (XI1, XI2) drives VK on C_AGC, and a proportional pair (XP1, XP2) lifts VKR
-through a stack of two diodes in weak inversion (XKD, XKS). The core's steering pair compares
-VK with VKR. Every tail and every diode current of the loop except the detector's is a copy of
-I_B, so the loop's corners sit at fixed fractions of the oscillation frequency on every range.
+through a stack of two diodes in weak inversion (XKD, XKS). Both pairs are nfet_01v8_lvt, which
+keeps their tails in saturation under the detector at ss_cold and 1.62 V. The core's steering
+pair compares VK with VKR. Every tail and every diode current of the loop except the detector's
+is a copy of I_B, so the loop's corners sit at fixed fractions of the oscillation frequency on
+every range.
+
+Detector
+--------
+
+Each phase's rectifier is a class-A max circuit of RP = I_N + i and RM = I_N - i, whose output
+copies give 1.1 max(RP, RM) into IDET. A replica max circuit fed with (RP + RM) / 2 of I on one
+side and of Q on the other carries the pedestal of both phases with the same drain voltages and
+none of the signal, and a mirror takes it off IDET. The winning drain of a max circuit sits two
+PMOS gate voltages below VDD, so a pedestal taken off by plain copies moved with the supply
+(Design failures, Rectifier pedestal following the supply). yq_rect alone, with ideal inputs at
+5 MHz on both phases and IDET held at 0.53 V (a scratch deck, schematic, the cells of commit
+112bf02), gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - A (uA)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 0.01
+     - 0.08
+     - 0.10
+     - 0.06
+     - 0.05
+   * - 0.5
+     - 0.62
+     - 0.54
+     - 0.57
+     - 0.68
+   * - 1.0
+     - 1.28
+     - 1.13
+     - 1.21
+     - 1.38
+   * - 1.4
+     - 1.81
+     - 1.60
+     - 1.72
+     - 1.93
+
+IDET is given in uA. The ideal, 1.1 times (2/pi) A for each of the two phases, is 1.40 uA at A = 1 uA. The
+gain still spreads by about 10% over the corners, because the output copies drain into IDET
+while the max circuit's own devices drain at the supply-dependent node.
 
 Loop model
 ----------
@@ -18,11 +66,11 @@ We use the envelope model of the architecture and small-signal figures of the tr
   K = 1 a change of VK - VKR gives d(ln A)/dt = omega0 g k_v (VK - VKR), where
   k_v = dk/d(VK - VKR) and omega0 is 2 pi f.
 - Detector. One unit of ln A moves the XDD gate by I_D/g_m of XDD, close to n V_T.
-- Integrator. XI1 and XI2 turn that voltage into a current on C_AGC (24 pF), which gives the
-  integral gain and, against the proportional gain, the zero.
-- Proportional path. XP2's share of I_B/32 is mirrored into the VKR stack, whose resistance
-  is the sum of 1/g_m of XKD and XKS. A fixed part of 3 I_B/64 keeps the pair's output near
-  its middle, so VKR moves by about n V_T / 4 per unit of ln A.
+- Integrator. XI1 and XI2, with a tail of 3 I_B/64, turn that voltage into a current on C_AGC
+  (24 pF), which gives the integral gain and, against the proportional gain, the zero.
+- Proportional path. XP2's share of a 3 I_B/64 tail is mirrored into the VKR stack, whose
+  resistance is the sum of 1/g_m of XKD and XKS. A fixed part of 5 I_B/128 keeps the stack at
+  I_B/16 with the pair balanced, so VKR moves by about 3 n V_T / 8 per unit of ln A.
 - Ripple pole. The VKR stack against the capacitance on VKR (XCR, the follower's XB1 and the
   core's steering gates) filters the 4f ripple of IDET.
 
@@ -38,8 +86,10 @@ cells bench at tt, at every corner. The rectifier and the output stages are outs
 Operating points
 ----------------
 
-g_m U_T / I_D of the loop devices at tt, with the detector balanced. The weak-inversion limit
-is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5 uA.
+g_m U_T / I_D of the loop devices at tt, with the detector balanced, from the operating point at
+commit 10abdbf (schematic), when both pairs were nfet_01v8 with I_B/64 a side. The pairs are now
+nfet_01v8_lvt with 3 I_B/128 a side, and the figures were not taken again. The weak-inversion
+limit is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5 uA.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +106,12 @@ is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5
      - 0.60
      - 0.60
    * - XI1, XI2
-     - integrator pair, I_B/64 a side
+     - integrator pair, 3 I_B/128 a side
      - 24 / 1
      - 0.68
      - 0.72
    * - XP1, XP2
-     - proportional pair, I_B/64 a side
+     - proportional pair, 3 I_B/128 a side
      - 24 / 1
      - 0.68
      - 0.72
@@ -84,8 +134,9 @@ is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5
 Loop figures
 ------------
 
-From the AC runs described above, schematic, every corner. K_P is the change of VKR for one
-unit of ln A well below the ripple pole.
+From the AC runs described above, at commit 10abdbf, schematic, every corner, with both tails at
+I_B/32. The runs were not kept. K_P is the change of VKR for one unit of ln A well below the
+ripple pole.
 
 .. list-table::
    :header-rows: 1
@@ -173,11 +224,12 @@ unit of ln A well below the ripple pole.
      - f/4.7
      - 67.6
 
-These figures were taken with an integrator tail of I_B/32 and the first-cut core, before the
-tail went to 3 I_B/64 to shorten the start's tail, which moves the zero up by 1.5 times, to about
-f/140; the AC runs were not repeated. The step is judged by the agcstep and agcstep16 benches.
-The crossover stays between f/34 and f/41 and the margin between 64 and 70 degrees on both
-ranges and every corner, because every gain is a ratio of currents in weak inversion. The zero
+Both tails are now 3 I_B/64. The integrator's went up to shorten the start, which alone moved
+the zero up 1.5 times, to about f/140, and agcstep overshot 22.9% at tt. The proportional tail
+went up by the same factor, which puts the zero back near f/210 and the crossover near f/24, an
+estimate scaled from the table, since the AC runs were not repeated. The crossover and the
+margin hold their fractions of f on both ranges and every corner, because every gain is a ratio
+of currents in weak inversion. The zero
 is read where the integral and proportional parts are equal, on a grid of 20 points a decade. The first
 cut's estimate was a crossover near f/6 with about 21 degrees. With the ripple pole near f/5,
 the 13% 4f ripple of IDET moves k by about 0.004% (AC run at 4f, tt and ss_hot).
@@ -231,13 +283,13 @@ Standby
 -------
 
 IR flows in standby, because the reference mirror of yq_bias is not switched by RSEL. While HOLD
-is high, a leg from IR (IR/6.25, 0.23 uA) keeps the VKR stack where the held core at 5 uA on
+is high, a leg from IR (IR/7.5, 0.15 uA) keeps the VKR stack where the held core at 5 uA on
 divide-by-1 puts it, and the preset follower, whose tail is IR, keeps VK at its preset above it.
 Neither node has to be restored after EN. The leg stays on for about 0.6 us after HOLD falls (LD,
 discharged by IR/8) and gives only what the fixed part of the VKR current still lacks, so VKR
 does not dip while IT comes up. At lower tunings VKR then settles to its own level and the
 follower slews VK after it, at about 0.5 V/us, within the timer's ten cycles. The leg must end
-well inside the timer at the top of each range (doc/failures.rst, Standby leg of VKR ending at the
+well inside the timer at the top of each range (Design failures, Standby leg of VKR ending at the
 release).
 
 Preset

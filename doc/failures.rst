@@ -365,6 +365,28 @@ winds VK up by about 20 mV while the core grows, and the core then overshoots to
 No fix is made yet: the preset step must follow the halves' gain, for example from a replica of a
 half at the loop's operating point, and the planned fix was not designed in this round.
 
+The halves' gain follows the supply, not the process. The cells bench with the halves' gains
+printed (a copy of the bench, `--at vdd=1.62,1.8,1.98`, worktree at 112bf02, schematic) gives
+1.008, 1.056 and 1.100 at tt, 0.990, 1.041 and 1.086 at ss_cold and 1.031, 1.075 and 1.116 at
+ff_hot. The cause is the drain of each cell's output pair XQO1a and XQO1b, which is COMB, a PMOS
+gate voltage below VDD, while XQO2 drains into DK at a fixed voltage. Three attempts were run:
+
+- Low-V_T cascodes (w=24 l=0.5) between COMB and XQO1a/XQO1b and between CR and XRO1a/XRO1b,
+  gated by VR, in a scratch copy of yq_core_cell. The halves' gain then moves 1.8% over the
+  supply, but falls to 0.857 to 0.872 at tt, f_loop falls from 5.10 to 4.15 MHz and the excess
+  phase rises from 15.9 to 21.4 degrees, because the cascode leaves XQO1 about 0.1 V of V_DS.
+- The same cascodes gated by DK and DKR. The halves' gain then runs from 0.948 to 0.977 over the
+  three corners and supplies (1.1% over the supply at tt), the excess phase is 16.7 degrees at tt
+  and f_loop is 4.38 MHz. This is the change to make in yq_core, with the output pair's width
+  trimmed back to a gain near 1.05; the preset's 4:3 follower would then need its step set again.
+- A replica of the gain path at a quarter of the core's currents, in a scratch deck: a 1.3 I_B
+  source, the steering pair, XQO2 with its forcing device and XQO1 into a PMOS diode at COMB's
+  current density, all from IT. Its unity point came within 1 mV at tt, 7 mV at ss_cold and 15 mV
+  at ff_hot of the unity point estimated from the cells bench's halves' gains with k_v at 2.5 per
+  volt. With its I_K source at l=1 it
+  followed the supply 1.5 times too strongly, and at l=4 it is closer but still over-tracks at
+  ff_hot. The servo that would hold VK at the replica's k g of 1.08 through the hold was not built.
+
 Output mirror: headroom at ss_cold against matching
 ---------------------------------------------------
 
@@ -381,3 +403,69 @@ amplitude and the loop holds the latched state. This was read from the waveforms
 from the rectifier's own nodes. No size was found that does both in the time left; a start that
 does not overshoot (the preset note above) and a rectifier copy that keeps its V_DS when clipped
 are the fixes to try.
+
+Output DC following the supply
+------------------------------
+
+The settled output DC ran from about -0.3 uA at 1.62 V to +0.3 uA at 1.98 V in the signoff run of
+d3a2c58, and the rectifier read it as amplitude. We ran yq_out alone at its operating point (X and
+IBX at 2.8 uA, I_N at 2 uA, the pin at 0.9 V through 20 kOhm, HOLD low) with the supply at 1.62,
+1.8 and 1.98 V at each corner, schematic, in a scratch operating-point deck that is not kept. The
+pin DC was -0.26, -0.12 and +0.03 uA at tt, -0.32 uA at ss_cold and 1.62 V and +0.12 uA at ff_hot
+and 1.98 V. There were two causes:
+
+- XQO drains into PO, a PMOS gate voltage below VDD, while the I_N sink XQS1 drained into the pin
+  at 0.9 V. The pair devices move about 7% for 0.3 V of V_DS, and at l=2 with the same W/L they
+  still moved 7% from 0.3 to 0.7 V, so a longer device does not help. At tt XQO ran from 1.63 to
+  1.87 uA over the supply while XQS1 stayed near 1.86 uA.
+- VREF sat on one diode in strong inversion, fed by XRP, whose current runs from 1.2 to 2.7 uA over
+  the supply. VREF, S1 and S2 moved 0.2 V, and the input pair's V_DS with them. With VREF held by
+  an ideal source the supply dependence halved.
+
+XQS1 now drains into XPS, a twin of XPO, so the two sit at one V_DS at every supply, and half of
+its current crosses to a cascoded NMOS mirror of gain two into the pin. 2 pF on PS filter the sink
+to DC. VREF sits on two low-V_T diodes in weak inversion and moves 75 mV over the supply. The same
+deck then gives -0.019 to -0.033 uA at every corner and supply. Tried and not kept:
+
+- Low-V_T cascodes gated by VREF on XQO and the sinks, with a low-V_T output mirror for headroom.
+  The DC held within 0.1 uA, but the stage alone gave 1.6% to 4.9% of h2 at tt (outstage), because
+  the drain modulation of XQO no longer cancels the expansion of the input pair.
+- The replica sink without its capacitor. The stage alone gave 1.24% of h2 at ss_cold against
+  0.79% before, because S2 carries the signal into XQS1.
+- A half-width copy (a w=2 diode against a w=4 copy) for the gain of two. It gave 2.75 and a DC of
+  -0.66 uA, so every ratio is now a count of units.
+
+The stage alone (`signoff sim signoff/yamquad.toml outstage --corner C -j 1 --samples 0`) gives a
+THD of 0.92% at tt, 0.88% at ss_cold, 0.93% at ss_hot and 0.75% at ff_hot at commit 112bf02,
+against 0.89%, 0.84%, 1.03% and 0.67% at 7fb5d2a. The whole circuit at 112bf02 (same command, top
+and amp5m, schematic) gives a settled DC of -0.007 to +0.004 uA in amp5m at tt, -0.008 to +0.003
+uA at ff_hot, and +0.010 to +0.030 uA in top at ss_cold. Where the start clips, as at ff_hot, the
+filtered sink no longer follows the input pair out of clipping, and top gave spikes up to 6.7 uA
+there (3.5 uA at d3a2c58). The clipped start is the fault to fix (see the preset note).
+
+Rectifier pedestal following the supply
+---------------------------------------
+
+With the output DC fixed, top at ss_cold (a copy of the worktree with an earlier form of the new yq_out and
+the old yq_rect, with IDET, IR and the rectifier's nodes written out) still settled at -1.18 and +1.65 uA,
+with VK 8.7 mV above VKR and IDET equal to IR. The loop was not latched: the rectifier read a
+1.4 uA output as the reference. yq_rect alone (RP and RM at 2 uA with 5 MHz of A in antiphase on
+both phases, IDET held at 0.53 V, schematic, a scratch deck that is not kept) gave IDET as a
+straight line in A over 0.5 to 1.4 uA of 1.22 A + 0.04 uA at tt, 1.10 A - 0.36 uA at ss_cold and
+1.30 A + 0.41 uA at ff_hot. The winning drain of each max circuit sits two PMOS gate voltages
+below VDD, 0.15 V at ss_cold and 1.2 V at ff_hot, while the output copies drain into IDET near
+0.5 V. The pedestal in the max circuit's output therefore moves with the supply, and the plain
+copies that took the mean (RP + RM) / 2 off IDET did not follow it.
+
+A replica max circuit now takes the pedestal off. It is fed with (RP + RM) / 2 of I on one side and
+of Q on the other, in which the signal cancels, so it carries the pedestal with the same errors. The
+output copies are 1.1 times the max, which sets the amplitude against IR. The same deck gives an
+offset under 0.08 uA and IDET at A = 1 uA of 1.28 uA at tt, 1.13 at ss_cold, 1.21 at ss_hot and
+1.38 at ff_hot. The remaining spread of the gain, about 10%, comes from the same drain. Tried and
+not kept: four times the width in the max devices and the followers (ss_cold unchanged), output
+mirrors at l=4 (VCI starved at ss_hot), and a replica at half scale with w=1 copies, whose narrow
+devices left -0.42 uA of offset. The replica costs 4 uA, and the I_N sinks of yq_out 2 uA.
+
+At commit 112bf02 (`signoff sim signoff/yamquad.toml BENCH --corner C -j 1 --samples 0`,
+schematic) top at ss_cold settles in 77.1 cycles at 7.71 MHz with a headroom of 294 mV and a
+largest output of 1.34 uA, and amp5m reads 0.99 uA at tt at 309.5 uW and 1.09 uA at ff_hot.
