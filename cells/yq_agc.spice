@@ -15,8 +15,8 @@ XTI TIS IT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.
 XTS TI RUN TIS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The proportional tail runs through the hold, since the preset follows VKR. A tail switched at the
 * release kicked VKR by 30 mV.
-XTP TP IT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ proportional tail, 3 I_B/64
-XTF PF IT VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58       $ fixed part of the VKR current, 5 I_B/128
+XTP TP IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ proportional tail, I_B/32
+XTF PF IT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ fixed part of the VKR current, 3 I_B/64
 XTC TC IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ clamp tail, twice the integrator tail
 XTT TM IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ hold timer, I_B/16
 XTU TU IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ preset timer, I_B/16
@@ -55,9 +55,8 @@ XAS2 VK RUN AS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * PROPORTIONAL PATH
 * The detector side of this pair raises VKR, which lowers the core's gain at once. VKR sits on
 * two stacked weak-inversion diodes, which keep the gain at 2 n V_T per unit of ln I and lift
-* VKR far enough above the steering pair's V_GS for its tail. The tail is 3 I_B/64, which lowers
-* the PI zero against the crossover: at I_B/32 agcstep overshot 22.9% at tt. The fixed part drops
-* by as much as the pair's balanced share rises, so the running VKR current stays at I_B/16.
+* VKR far enough above the steering pair's V_GS for its tail. With the fixed part at 1.5 times
+* the pair's tail, VKR moves by about n V_T / 4 per unit of ln A.
 XP1 VDD IR TP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP2 PD IDET TP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP3 PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,7 +73,7 @@ XCR VKR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                  
 * HOLD falls and gives only what the fixed part still lacks, so VKR does not dip while IT rises.
 * It must end well inside the hold timer: at 1.1 us it ended as a 5 MHz timer ran out, VKR fell
 * 32 mV after VK had been preset, and the core started at k g near 1.15 and clipped at 3.3 uA.
-XSN1 SBS IR VSS VSS sky130_fd_pr__nfet_01v8 w=5.33 l=2 ad=1.55 as=1.55 pd=11.24 ps=11.24  $ IR / 7.5, the held VKR current at 5 uA
+XSN1 SBS IR VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.86 as=1.86 pd=13.0 ps=13.0    $ IR / 6.25, the held VKR current at 5 uA
 XSN2 SBP LEG SBS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP1 SBP SBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP2 VKR SBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -68,9 +68,9 @@ We use the envelope model of the architecture and small-signal figures of the tr
 - Detector. One unit of ln A moves the XDD gate by I_D/g_m of XDD, close to n V_T.
 - Integrator. XI1 and XI2, with a tail of 3 I_B/64, turn that voltage into a current on C_AGC
   (24 pF), which gives the integral gain and, against the proportional gain, the zero.
-- Proportional path. XP2's share of a 3 I_B/64 tail is mirrored into the VKR stack, whose
-  resistance is the sum of 1/g_m of XKD and XKS. A fixed part of 5 I_B/128 keeps the stack at
-  I_B/16 with the pair balanced, so VKR moves by about 3 n V_T / 8 per unit of ln A.
+- Proportional path. XP2's share of I_B/32 is mirrored into the VKR stack, whose resistance
+  is the sum of 1/g_m of XKD and XKS. A fixed part of 3 I_B/64 keeps the pair's output near
+  its middle, so VKR moves by about n V_T / 4 per unit of ln A.
 - Ripple pole. The VKR stack against the capacitance on VKR (XCR, the follower's XB1 and the
   core's steering gates) filters the 4f ripple of IDET.
 
@@ -88,7 +88,7 @@ Operating points
 
 g_m U_T / I_D of the loop devices at tt, with the detector balanced, from the operating point at
 commit 10abdbf (schematic), when both pairs were nfet_01v8 with I_B/64 a side. The pairs are now
-nfet_01v8_lvt with 3 I_B/128 a side, and the figures were not taken again. The weak-inversion
+nfet_01v8_lvt, the integrator's with 3 I_B/128 a side, and the figures were not taken again. The weak-inversion
 limit is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5 uA.
 
 .. list-table::
@@ -111,7 +111,7 @@ limit is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XD
      - 0.68
      - 0.72
    * - XP1, XP2
-     - proportional pair, 3 I_B/128 a side
+     - proportional pair, I_B/64 a side
      - 24 / 1
      - 0.68
      - 0.72
@@ -224,12 +224,10 @@ ripple pole.
      - f/4.7
      - 67.6
 
-Both tails are now 3 I_B/64. The integrator's went up to shorten the start, which alone moved
-the zero up 1.5 times, to about f/140, and agcstep overshot 22.9% at tt. The proportional tail
-went up by the same factor, which puts the zero back near f/210 and the crossover near f/24, an
-estimate scaled from the table, since the AC runs were not repeated. The crossover and the
-margin hold their fractions of f on both ranges and every corner, because every gain is a ratio
-of currents in weak inversion. The zero
+The integrator's tail is now 3 I_B/64, raised to shorten the start, which moves the zero up 1.5
+times, to about f/140, an estimate scaled from the table, since the AC runs were not repeated.
+The crossover and the margin hold their fractions of f on both ranges and every corner, because
+every gain is a ratio of currents in weak inversion. The zero
 is read where the integral and proportional parts are equal, on a grid of 20 points a decade. The first
 cut's estimate was a crossover near f/6 with about 21 degrees. With the ripple pole near f/5,
 the 13% 4f ripple of IDET moves k by about 0.004% (AC run at 4f, tt and ss_hot).
@@ -283,7 +281,7 @@ Standby
 -------
 
 IR flows in standby, because the reference mirror of yq_bias is not switched by RSEL. While HOLD
-is high, a leg from IR (IR/7.5, 0.15 uA) keeps the VKR stack where the held core at 5 uA on
+is high, a leg from IR (IR/6.25, 0.17 uA) keeps the VKR stack where the held core at 5 uA on
 divide-by-1 puts it, and the preset follower, whose tail is IR, keeps VK at its preset above it.
 Neither node has to be restored after EN. The leg stays on for about 0.6 us after HOLD falls (LD,
 discharged by IR/8) and gives only what the fixed part of the VKR current still lacks, so VKR
@@ -296,12 +294,18 @@ Preset
 ------
 
 The loop gain of the two cells is (k g)^2, so the preset is set as a loop gain near 1.08. The
-rebuilt core's halves have a gain of 1.056 at k = 1 at tt (cells bench), and the running core
-settles about 11 mV below VKR (top, tt). The follower's input pair is four units against three
-in weak inversion, which holds VK at n V_T ln 4/3, about 12 mV, above VKR, 23 mV above the
-operating point, and k g near 1.08 at tt. The halves' gain at k = 1 runs from 0.99 at ss_cold to
-1.12 at ff_hot, so the same preset gives k g from about 1.03 to 1.16 over the corners; a 5:2 pair
-(34 mV) started the rebuilt core at k g near 1.19, clipped.
+follower's input pair is four units against three in weak inversion, which holds VK at
+n V_T ln 4/3, about 12 mV, above VKR. The halves' gain at k = 1 follows the supply: a copy of the
+cells bench that prints the halves' gains (`--at vdd=1.62,1.8,1.98`, commit 112bf02, schematic)
+gives 1.008, 1.056 and 1.100 at tt, 0.990 at ss_cold and 1.62 V and 1.116 at ff_hot and 1.98 V.
+The running core settles with VK at +9.2 mV from VKR at ss_cold, -10.9 mV at tt and -29.5 mV at
+ff_hot (top at commit 112bf02 and, for tt, a copy of the worktree with the same yq_out and
+yq_rect, schematic). The fixed preset therefore starts the core about 3, 23 and 42 mV above its
+operating point, a loop gain near 1.01 at ss_cold, 1.08 at tt and 1.15 at ff_hot with k_v at 2.5
+per volt. At ss_cold the core first grows only as the integrator winds VK up, and at ff_hot it
+overshoots. A preset that follows the halves' gain needs a core whose halves' gain does not
+follow the supply, or a replica of a half. Both were measured in scratch copies and neither is
+built (Design failures, Preset that does not follow the halves' gain over the corners).
 
 The follower's offset was estimated by hand from the kit's mismatch coefficients for the 5:2
 pair (about 3.4 mV um for nfet_01v8, and 5 mV um taken for pfet_01v8_lvt): 1.4 mV sigma, of
