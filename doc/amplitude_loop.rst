@@ -53,9 +53,9 @@ PMOS gate voltages below VDD, so a pedestal taken off by plain copies moved with
      - 1.72
      - 1.93
 
-IDET is given in uA. The ideal, 1.1 times (2/pi) A for each of the two phases, is 1.40 uA at A = 1 uA. The
-gain still spreads by about 10% over the corners, because the output copies drain into IDET
-while the max circuit's own devices drain at the supply-dependent node.
+IDET is given in uA. The ideal, 1.1 times (2/pi) A for each of the two phases, is 1.40 uA at
+A = 1 uA. The gain still spreads by about 10% over the corners, because the output copies drain
+into IDET while the max circuit's own devices drain at the supply-dependent node.
 
 Loop model
 ----------
@@ -231,6 +231,47 @@ every gain is a ratio of currents in weak inversion. The zero
 is read where the integral and proportional parts are equal, on a grid of 20 points a decade. The first
 cut's estimate was a crossover near f/6 with about 21 degrees. With the ripple pole near f/5,
 the 13% 4f ripple of IDET moves k by about 0.004% (AC run at 4f, tt and ss_hot).
+
+Start and step
+--------------
+
+At commit 8178975 (`signoff sim signoff/yamquad.toml BENCH --corner C -j 1 --samples 0`,
+schematic) the whole circuit gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - top settle (cycles)
+     - largest output (uA)
+     - f (MHz)
+     - settled DC (uA)
+   * - tt
+     - 50.9
+     - 0.97
+     - 8.06
+     - -0.025 to -0.011
+   * - ss_cold
+     - 76.1
+     - 1.16
+     - 7.71
+     - -0.029 to -0.008
+   * - ss_hot
+     - 77.7
+     - 0.92
+     - 6.65
+     - -0.030 to -0.016
+   * - ff_hot
+     - 99.2
+     - 2.29
+     - 8.16
+     - -0.031 to -0.018
+
+amp5m reads 0.98 uA at tt at 309.4 uW. agcstep overshoots 22.9% (up) and 20.0% (down) at tt
+(commit 112bf02, which differs only in the capacitor on INN), and agcstep16 20.9% and 97.6% at
+tt. Both miss 20%. A proportional tail of 3 I_B/64 met both at tt but lengthened the start to
+117 to 164 cycles (Design failures, Amplitude-loop overshoot), so it was not kept.
 
 Hold and release
 ----------------

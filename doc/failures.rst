@@ -142,6 +142,25 @@ frequency) gave 18.2% and 38.0%. Doubling the proportional tail without its fixe
 VKR so far that the core stopped. Neither was kept, because the slower integrator lengthens a
 settle count that already misses.
 
+Later the integrator tail went to 3 I_B/64 for the start, and agcstep gave 22.9% (up) and 20.0%
+(down) at tt at commit 112bf02, agcstep16 20.9% and 97.6% at tt at commit 8178975
+(`signoff sim signoff/yamquad.toml BENCH --corner tt -j 1 --samples 0`, schematic). Three
+attempts on the proportional tail, each with its fixed part lowered by the rise of the pair's
+balanced share so that the running VKR current stays at I_B/16:
+
+- 3 I_B/64 (commit 324919d): agcstep 16.6% and 18.7% (on 112bf02's other cells), agcstep16 10.0%
+  and 12.7%, but top settled in 116.9 cycles at tt, 164.4 at ss_cold and 141.9 at ss_hot (82.3 at
+  ff_hot). The proportional path now catches the start at about 65% of the amplitude, and the rest
+  follows the PI zero at about f/210, some 33 cycles a time constant. A 5:3 preset follower brought
+  tt to 52.1 cycles but ff_hot to 123.3 with a largest output of 1.90 uA, and a 2:1 follower left
+  ss_cold at 140.0 cycles.
+- 5 I_B/128 (a scratch copy of 8178975): agcstep 17.1% and 19.3%, agcstep16 15.6% and 43.7% at tt.
+- I_B/32, as built: the figures above.
+
+The settle count is kept, so both rows stay pending. The down step on divide-by-16 is the one that
+needs the proportional gain; the start needs a preset that lands near the final amplitude at
+every corner, so that the PI tail is short.
+
 CI took 69 minutes
 ------------------
 
@@ -437,11 +456,19 @@ deck then gives -0.019 to -0.033 uA at every corner and supply. Tried and not ke
 
 The stage alone (`signoff sim signoff/yamquad.toml outstage --corner C -j 1 --samples 0`) gives a
 THD of 0.92% at tt, 0.88% at ss_cold, 0.93% at ss_hot and 0.75% at ff_hot at commit 112bf02,
-against 0.89%, 0.84%, 1.03% and 0.67% at 7fb5d2a. The whole circuit at 112bf02 (same command, top
+against 0.89%, 0.84%, 1.03% and 0.67% at 7fb5d2a, and 0.49%, 0.28%, 0.35% and 0.32% at 8178975
+with the damping of INN described below. The whole circuit at 112bf02 (same command, top
 and amp5m, schematic) gives a settled DC of -0.007 to +0.004 uA in amp5m at tt, -0.008 to +0.003
-uA at ff_hot, and +0.010 to +0.030 uA in top at ss_cold. Where the start clips, as at ff_hot, the
-filtered sink no longer follows the input pair out of clipping, and top gave spikes up to 6.7 uA
-there (3.5 uA at d3a2c58). The clipped start is the fault to fix (see the preset note).
+uA at ff_hot, and +0.010 to +0.030 uA in top at ss_cold.
+
+Where the start clipped, as at ff_hot, top then gave spikes up to 6.7 uA (3.5 uA at d3a2c58). The
+stage alone with its input clipped at zero (a copy of outstage with X = max(0, I_B (1 + 1.5 sin)),
+not kept) showed the cause: while X is zero, IBX rises to a clamp V_GS above XIN and takes INN
+down, and on the way out INN and FG overshoot, XFN pulls S2 down and XQO spikes to 28 uA at tt.
+With the old VREF diode the same test gave 2.4 uA, and a capacitor on VREF did not help, so the
+new VREF makes the spike larger, but the forcing loop through XLF and XFN is the part that rings. 0.5 pF on INN damps it: the spike falls to
+4.1 uA at tt, and the stage's THD at 2 MHz and m = 0.5 falls as well. At commit 8178975 top at
+ff_hot gives a largest output of 2.29 uA and settles in 99.2 cycles.
 
 Rectifier pedestal following the supply
 ---------------------------------------
