@@ -268,7 +268,8 @@ schematic) the whole circuit gives:
      - 8.16
      - -0.031 to -0.018
 
-amp5m reads 0.98 uA at tt at 309.4 uW. agcstep overshoots 22.9% (up) and 20.0% (down) at tt
+amp5m reads 0.98 uA at tt at 309.4 uW, 1.02 to 1.03 uA at ss_cold and 1.09 to 1.10 uA at ff_hot,
+where its largest output from EN is 1.72 uA. agcstep overshoots 22.9% (up) and 20.0% (down) at tt
 (commit 112bf02, which differs only in the capacitor on INN), and agcstep16 20.9% and 97.6% at
 tt. Both miss 20%. A proportional tail of 3 I_B/64 met both at tt but lengthened the start to
 117 to 164 cycles (Design failures, Amplitude-loop overshoot), so it was not kept.
