@@ -5,9 +5,57 @@ The amplitude loop holds the output peak at IREF by steering the gain k of both 
 rectifier's mean IDET is compared with the reference IR in the log domain: both currents enter
 diodes in weak inversion (XDD, XDR), so the voltage between them is n V_T ln(IDET/IR). An
 integrating OTA (XI1, XI2) drives VK on C_AGC, and a proportional pair (XP1, XP2) lifts VKR
-through a stack of two diodes in weak inversion (XKD, XKS). The core's steering pair compares
-VK with VKR. Every tail and every diode current of the loop except the detector's is a copy of
-I_B, so the loop's corners sit at fixed fractions of the oscillation frequency on every range.
+through a stack of two diodes in weak inversion (XKD, XKS). Both pairs are nfet_01v8_lvt, which
+keeps their tails in saturation under the detector at ss_cold and 1.62 V. The core's steering
+pair compares VK with VKR. Every tail and every diode current of the loop except the detector's
+is a copy of I_B, so the loop's corners sit at fixed fractions of the oscillation frequency on
+every range.
+
+Detector
+--------
+
+Each phase's rectifier is a class-A max circuit of RP = I_N + i and RM = I_N - i, whose output
+copies give 1.1 max(RP, RM) into IDET. A replica max circuit fed with (RP + RM) / 2 of I on one
+side and of Q on the other carries the pedestal of both phases with the same drain voltages and
+none of the signal, and a mirror takes it off IDET. The winning drain of a max circuit sits two
+PMOS gate voltages below VDD, so a pedestal taken off by plain copies moved with the supply
+(Design failures, Rectifier pedestal following the supply). yq_rect alone, with ideal inputs at
+5 MHz on both phases and IDET held at 0.53 V (a scratch deck, schematic, the cells of commit
+112bf02), gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - A (uA)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 0.01
+     - 0.08
+     - 0.10
+     - 0.06
+     - 0.05
+   * - 0.5
+     - 0.62
+     - 0.54
+     - 0.57
+     - 0.68
+   * - 1.0
+     - 1.28
+     - 1.13
+     - 1.21
+     - 1.38
+   * - 1.4
+     - 1.81
+     - 1.60
+     - 1.72
+     - 1.93
+
+IDET is given in uA. The ideal, 1.1 times (2/pi) A for each of the two phases, is 1.40 uA at
+A = 1 uA. The gain still spreads by about 10% over the corners, because the output copies drain
+into IDET while the max circuit's own devices drain at the supply-dependent node.
 
 Loop model
 ----------
@@ -18,8 +66,8 @@ We use the envelope model of the architecture and small-signal figures of the tr
   K = 1 a change of VK - VKR gives d(ln A)/dt = omega0 g k_v (VK - VKR), where
   k_v = dk/d(VK - VKR) and omega0 is 2 pi f.
 - Detector. One unit of ln A moves the XDD gate by I_D/g_m of XDD, close to n V_T.
-- Integrator. XI1 and XI2 turn that voltage into a current on C_AGC (24 pF), which gives the
-  integral gain and, against the proportional gain, the zero.
+- Integrator. XI1 and XI2, with a tail of 3 I_B/64, turn that voltage into a current on C_AGC
+  (24 pF), which gives the integral gain and, against the proportional gain, the zero.
 - Proportional path. XP2's share of I_B/32 is mirrored into the VKR stack, whose resistance
   is the sum of 1/g_m of XKD and XKS. A fixed part of 3 I_B/64 keeps the pair's output near
   its middle, so VKR moves by about n V_T / 4 per unit of ln A.
@@ -38,8 +86,10 @@ cells bench at tt, at every corner. The rectifier and the output stages are outs
 Operating points
 ----------------
 
-g_m U_T / I_D of the loop devices at tt, with the detector balanced. The weak-inversion limit
-is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5 uA.
+g_m U_T / I_D of the loop devices at tt, with the detector balanced, from the operating point at
+commit 10abdbf (schematic), when both pairs were nfet_01v8 with I_B/64 a side. The pairs are now
+nfet_01v8_lvt, the integrator's with 3 I_B/128 a side, and the figures were not taken again. The weak-inversion
+limit is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5 uA.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +106,7 @@ is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5
      - 0.60
      - 0.60
    * - XI1, XI2
-     - integrator pair, I_B/64 a side
+     - integrator pair, 3 I_B/128 a side
      - 24 / 1
      - 0.68
      - 0.72
@@ -84,8 +134,9 @@ is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XDR at 5
 Loop figures
 ------------
 
-From the AC runs described above, schematic, every corner. K_P is the change of VKR for one
-unit of ln A well below the ripple pole.
+From the AC runs described above, at commit 10abdbf, schematic, every corner, with both tails at
+I_B/32. The runs were not kept. K_P is the change of VKR for one unit of ln A well below the
+ripple pole.
 
 .. list-table::
    :header-rows: 1
@@ -173,14 +224,55 @@ unit of ln A well below the ripple pole.
      - f/4.7
      - 67.6
 
-These figures were taken with an integrator tail of I_B/32 and the first-cut core, before the
-tail went to 3 I_B/64 to shorten the start's tail, which moves the zero up by 1.5 times, to about
-f/140; the AC runs were not repeated. The step is judged by the agcstep and agcstep16 benches.
-The crossover stays between f/34 and f/41 and the margin between 64 and 70 degrees on both
-ranges and every corner, because every gain is a ratio of currents in weak inversion. The zero
+The integrator's tail is now 3 I_B/64, raised to shorten the start, which moves the zero up 1.5
+times, to about f/140, an estimate scaled from the table, since the AC runs were not repeated.
+The crossover and the margin hold their fractions of f on both ranges and every corner, because
+every gain is a ratio of currents in weak inversion. The zero
 is read where the integral and proportional parts are equal, on a grid of 20 points a decade. The first
 cut's estimate was a crossover near f/6 with about 21 degrees. With the ripple pole near f/5,
 the 13% 4f ripple of IDET moves k by about 0.004% (AC run at 4f, tt and ss_hot).
+
+Start and step
+--------------
+
+At commit 8178975 (`signoff sim signoff/yamquad.toml BENCH --corner C -j 1 --samples 0`,
+schematic) the whole circuit gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - top settle (cycles)
+     - largest output (uA)
+     - f (MHz)
+     - settled DC (uA)
+   * - tt
+     - 50.9
+     - 0.97
+     - 8.06
+     - -0.025 to -0.011
+   * - ss_cold
+     - 76.1
+     - 1.16
+     - 7.71
+     - -0.029 to -0.008
+   * - ss_hot
+     - 77.7
+     - 0.92
+     - 6.65
+     - -0.030 to -0.016
+   * - ff_hot
+     - 99.2
+     - 2.29
+     - 8.16
+     - -0.031 to -0.018
+
+amp5m reads 0.98 uA at tt at 309.4 uW, 1.02 to 1.03 uA at ss_cold and 1.09 to 1.10 uA at ff_hot,
+where its largest output from EN is 1.72 uA. agcstep overshoots 22.9% (up) and 20.0% (down) at tt
+(commit 112bf02, which differs only in the capacitor on INN), and agcstep16 20.9% and 97.6% at
+tt. Both miss 20%. A proportional tail of 3 I_B/64 met both at tt but lengthened the start to
+117 to 164 cycles (Design failures, Amplitude-loop overshoot), so it was not kept.
 
 Hold and release
 ----------------
@@ -231,25 +323,31 @@ Standby
 -------
 
 IR flows in standby, because the reference mirror of yq_bias is not switched by RSEL. While HOLD
-is high, a leg from IR (IR/6.25, 0.23 uA) keeps the VKR stack where the held core at 5 uA on
+is high, a leg from IR (IR/6.25, 0.17 uA) keeps the VKR stack where the held core at 5 uA on
 divide-by-1 puts it, and the preset follower, whose tail is IR, keeps VK at its preset above it.
 Neither node has to be restored after EN. The leg stays on for about 0.6 us after HOLD falls (LD,
 discharged by IR/8) and gives only what the fixed part of the VKR current still lacks, so VKR
 does not dip while IT comes up. At lower tunings VKR then settles to its own level and the
 follower slews VK after it, at about 0.5 V/us, within the timer's ten cycles. The leg must end
-well inside the timer at the top of each range (doc/failures.rst, Standby leg of VKR ending at the
+well inside the timer at the top of each range (Design failures, Standby leg of VKR ending at the
 release).
 
 Preset
 ------
 
 The loop gain of the two cells is (k g)^2, so the preset is set as a loop gain near 1.08. The
-rebuilt core's halves have a gain of 1.056 at k = 1 at tt (cells bench), and the running core
-settles about 11 mV below VKR (top, tt). The follower's input pair is four units against three
-in weak inversion, which holds VK at n V_T ln 4/3, about 12 mV, above VKR, 23 mV above the
-operating point, and k g near 1.08 at tt. The halves' gain at k = 1 runs from 0.99 at ss_cold to
-1.12 at ff_hot, so the same preset gives k g from about 1.03 to 1.16 over the corners; a 5:2 pair
-(34 mV) started the rebuilt core at k g near 1.19, clipped.
+follower's input pair is four units against three in weak inversion, which holds VK at
+n V_T ln 4/3, about 12 mV, above VKR. The halves' gain at k = 1 follows the supply: a copy of the
+cells bench that prints the halves' gains (`--at vdd=1.62,1.8,1.98`, commit 112bf02, schematic)
+gives 1.008, 1.056 and 1.100 at tt, 0.990 at ss_cold and 1.62 V and 1.116 at ff_hot and 1.98 V.
+The running core settles with VK at +9.2 mV from VKR at ss_cold, -10.9 mV at tt and -29.5 mV at
+ff_hot (top at commit 112bf02 and, for tt, a copy of the worktree with the same yq_out and
+yq_rect, schematic). The fixed preset therefore starts the core about 3, 23 and 42 mV above its
+operating point, a loop gain near 1.01 at ss_cold, 1.08 at tt and 1.15 at ff_hot with k_v at 2.5
+per volt. At ss_cold the core first grows only as the integrator winds VK up, and at ff_hot it
+overshoots. A preset that follows the halves' gain needs a core whose halves' gain does not
+follow the supply, or a replica of a half. Both were measured in scratch copies and neither is
+built (Design failures, Preset that does not follow the halves' gain over the corners).
 
 The follower's offset was estimated by hand from the kit's mismatch coefficients for the 5:2
 pair (about 3.4 mV um for nfet_01v8, and 5 mV um taken for pfet_01v8_lvt): 1.4 mV sigma, of
