@@ -108,8 +108,4 @@ XHB VRB HOLD VCB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 * START KICK
 XCK HOLD VCA sky130_fd_pr__cap_mim_m3_1 w=1 l=1                                   $ 1.8 V x 2 fF on 2.2 pF, with the state switches, moves I_LP by about 8 %
 XCKD VSS VCB sky130_fd_pr__cap_mim_m3_1 w=1 l=1                                   $ the kick's load, on VCB
-
-* WIRE LOADS
-Cwa VCA VSS 50f
-Cwb VCB VSS 50f
 .ends
