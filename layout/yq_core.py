@@ -10,31 +10,32 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "yq_core.gds")
 
 # PLACEMENT
-# One entry is one finger. A device listed n times is drawn as n fingers of W/n. A group is
-# written once and drawn mirrored (ABCD DCBA), so every device of it shares one centroid, and
-# a dummy of the group's first size closes each end.
+# A unit is one or more fingers side by side, joined by "+"; a leading "-" turns a finger round so
+# that its drain is on the left. A device listed n times is drawn as n fingers of W/n. A group is
+# drawn as written and then mirrored (ABCD DCBA), so every device of it shares one centroid, and a
+# dummy of the first finger's size closes each end. Each mirror device sits beside its cascode.
 NMOS_ROW = [
-    ("group", "a.XQR1 b.XQR1 a.XRR1 b.XRR1 a.XQY b.XQY a.XRY b.XRY"),
-    ("group", "a.XQO2 b.XQO2 a.XRO2 b.XRO2 a.XQO1a b.XQO1a a.XRO1a b.XRO1a "
-              "a.XQO1b b.XQO1b a.XRO1b b.XRO1b"),
-    ("group", "a.XQF1 b.XQF1 a.XRF1 b.XRF1 a.XQF2 b.XQF2 a.XRF2 b.XRF2"),
-    ("group", "a.XSR b.XSR a.XRSR b.XRSR a.XSK b.XSK a.XRSK b.XRSK"),
-    ("group", "XNB XNP XS2a XS2b XNCP XQB2"),
+    ("plain", "XHA XHB XNRA XNRB"),
+    ("group", "-a.XQY+a.XQR1 -b.XQY+b.XQR1 -a.XRY+a.XRR1 -b.XRY+b.XRR1"),
+    ("plain", "a.XQF1 b.XQF1 a.XRF1 b.XRF1"),
+    ("group", "-a.XQO1a+a.XQO2 -b.XQO1a+b.XQO2 -a.XRO1a+a.XRO2 -b.XRO1a+b.XRO2 "
+              "-a.XQO1b+-a.XQF2 -b.XQO1b+-b.XQF2 -a.XRO1b+-a.XRF2 -b.XRO1b+-b.XRF2"),
+    ("plain", "XDCA2 XDCA3 XDCB1 XDRB3 XLA1 XLA2"),
+    ("group", "XNT+XNTC XT1+XT1C XT2+XT2C"),
+    ("group", "XS2a+XS2aC XS2b+XS2bC XNB+XNBC XNP+XNPC XNCP"),
+    ("group", "-a.XSR+a.XSK -b.XSR+b.XSK -a.XRSR+a.XRSK -b.XRSR+b.XRSK"),
     ("group", "a.XST b.XST a.XRST b.XRST"),
-    ("group", "a.XQS b.XQS a.XRQS b.XRQS"),
-    ("group", "XNT XT1 XT2"),
-    ("plain", "XNTC XT1C XT2C XNBC XNPC XS2aC XS2bC XNRA XNRB XHA XHB XQP XQD XNCN"),
-    ("plain", "XLA1 XLA2 XDRB3 XDCA2 XDCA3 XDCB1 XBPN XBPN"),
+    ("plain", "a.XQS b.XQS a.XRQS b.XRQS XQB2 XQP XQD XNCN XBPN XBPN"),
 ]
 PMOS_ROW = [
-    ("group", "a.XMPT b.XMPT a.XRMT b.XRMT a.XRMD b.XRMD XPRA XPRB XP2a XP2b XPB XQB1"),
-    ("group", "a.XPK b.XPK a.XRPK b.XRPK"),
-    ("group", "a.XPX b.XPX XA1 XB1 XA2 XB3 XA3"),
-    ("group", "a.XRXa b.XRXa a.XRXb b.XRXb a.XRGa b.XRGa a.XRGb b.XRGb"),
-    ("plain", "a.XMPTC b.XMPTC a.XRMTC b.XRMTC a.XRMDC b.XRMDC XPRAC XPRBC XP2aC XP2bC XPBC XQB1C"),
-    ("plain", "a.XPKC b.XPKC a.XRPKC b.XRPKC a.XPXC b.XPXC XA1C XB1C XA2C XB3C XA3C"),
-    ("plain", "a.XRXCa b.XRXCa a.XRXCb b.XRXCb a.XRGCa b.XRGCa a.XRGCb b.XRGCb"),
-    ("plain", "XPCP XPCN XDRB1 XDRB2 XDRA1 XDCA1 XBPP XBPP"),
+    ("group", "a.XMPT+a.XMPTC b.XMPT+b.XMPTC a.XRMT+a.XRMTC b.XRMT+b.XRMTC"),
+    ("group", "a.XPX+a.XPXC b.XPX+b.XPXC XA1+XA1C XB1+XB1C XA2+XA2C XB3+XB3C XA3+XA3C"),
+    ("plain", "XDRB1 XDRB2 XDRA1 XDCA1"),
+    ("group", "a.XPK+a.XPKC b.XPK+b.XPKC a.XRPK+a.XRPKC b.XRPK+b.XRPKC"),
+    ("plain", "a.XRXa+a.XRXCa a.XRXb+a.XRXCb a.XRGa+a.XRGCa a.XRGb+a.XRGCb "
+              "b.XRXa+b.XRXCa b.XRXb+b.XRXCb b.XRGa+b.XRGCa b.XRGb+b.XRGCb"),
+    ("plain", "a.XRMD+a.XRMDC b.XRMD+b.XRMDC XPRA+XPRAC XPRB+XPRBC XP2a+XP2aC XP2b+XP2bC "
+              "XPB+XPBC XQB1+XQB1C XPCP XPCN XBPP XBPP"),
 ]
 
 # MIM row, left to right: A and B are the units of cells a and b, K the kick pair, D a dummy.
@@ -66,6 +67,13 @@ TRACK_PITCH = 0.7
 M4_WIDTH = 0.34
 MIM_SIDE = 15.8
 MIM_PITCH = 18.0
+TRACK_GAP_X = 1.2
+MIM_TOP = -4.0
+MIM_BOTTOM = MIM_TOP - MIM_SIDE
+LINE_B = -2.5
+LINE_A = MIM_BOTTOM - 1.7
+RISER_A = -4.0
+RISER_B = -2.5
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -78,6 +86,8 @@ def nm(value):
 
 
 def rect(layer, x0, y0, x1, y1):
+    if DRY:
+        return
     top.shapes(layer_index[layer]).insert(
         db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
 
@@ -93,6 +103,11 @@ def wire(layer, x0, y0, x1, y1, width):
         rect(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
     else:
         rect(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+
+
+def text(layer, name, x, y):
+    if not DRY:
+        top.shapes(layer_index[layer]).insert(db.Text(name, nm(x), nm(y)))
 
 
 def stack(x, y, top_layer):
@@ -212,21 +227,25 @@ def mos(x, kind, width, length, drain, gate, source, dummy=False):
 
 
 def place_row(kind, entries):
-    """Expands the groups into fingers, draws them and returns every terminal and the row's end."""
+    """Expands the units and groups into fingers, draws them and returns every terminal and the
+    row's end."""
     fingers = []
-    for style, names in entries:
-        names = names.split()
+    for style, text in entries:
+        units = [unit.split("+") for unit in text.split()]
         if style == "group":
-            fingers += [("dummy", names[0])] + names + names[::-1] + [("dummy", names[0])]
+            mirrored = [[name[1:] if name.startswith("-") else "-" + name for name in unit[::-1]]
+                        for unit in units[::-1]]
+            dummy = ("dummy", units[0][0].lstrip("-"))
+            fingers += [dummy] + sum(units, []) + sum(mirrored, []) + [dummy]
         else:
-            fingers += names
+            fingers += sum(units, [])
     counts = {}
     for finger in fingers:
         if isinstance(finger, str):
-            counts[finger] = counts.get(finger, 0) + 1
+            counts[finger.lstrip("-")] = counts.get(finger.lstrip("-"), 0) + 1
     terminals, x = [], 0.0
     for finger in fingers:
-        name = finger[1] if isinstance(finger, tuple) else finger
+        name = finger[1] if isinstance(finger, tuple) else finger.lstrip("-")
         nodes, model, params = DEVICES[name]
         assert ("pfet" if kind == "p" else "nfet") in model, f"{name} is in the wrong row"
         width = float(params["w"]) / counts[name]
@@ -235,6 +254,8 @@ def place_row(kind, entries):
             found, right = mos(x, kind, width, length, None, None, None, dummy=True)
         else:
             drain, gate, source, body = nodes
+            if finger.startswith("-"):
+                drain, source = source, drain
             assert body == ("VDD" if kind == "p" else "VSS"), f"{name}: body on {body}"
             found, right = mos(x, kind, width, length, drain, gate, source)
             DRAWN.add(name)
@@ -244,37 +265,62 @@ def place_row(kind, entries):
 
 
 # TRACKS
-# One m3 track a net across the channel; NMOS drops rise to it on m2 and PMOS drops fall to it
-# on m4, so a drop never crosses another drop.
-def track_order():
-    share = {}
-    for name, (nodes, model, _) in DEVICES.items():
-        if "fet" not in model:
-            continue
-        for net in nodes[:3]:
-            low, high = share.get(net, (0, 0))
-            share[net] = (low + ("nfet" in model), high + ("pfet" in model))
-    others = [net for net in share if net not in LOW_TRACKS + ["VDD"]]
-    others.sort(key=lambda net: share[net][1] / sum(share[net]))
-    return LOW_TRACKS + others + ["VDD"]
+# The channel holds m3 tracks; NMOS drops rise to them on m2 and PMOS drops fall to them on m4, so
+# no drop crosses another. Nets whose spans do not overlap share a track, NMOS-side nets below and
+# PMOS-side nets above.
+def pack_tracks(n_terminals, p_terminals):
+    span, share = {}, {}
+    for side, terminals in ((0, n_terminals), (1, p_terminals)):
+        for x, _, net in terminals:
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
+            share.setdefault(net, [0, 0])[side] += 1
+    rows = [[net] for net in LOW_TRACKS]
+    for side in (0, 1):
+        nets = [net for net in span if net not in LOW_TRACKS + ["VDD"]
+                and (share[net][1] > share[net][0]) == bool(side)]
+        ends = []
+        side_rows = []
+        for net in sorted(nets, key=lambda net: span[net][0]):
+            for index, end in enumerate(ends):
+                if end + TRACK_GAP_X < span[net][0]:
+                    ends[index] = span[net][1]
+                    side_rows[index].append(net)
+                    break
+            else:
+                ends.append(span[net][1])
+                side_rows.append([net])
+        rows += side_rows
+    rows.append(["VDD"])
+    return {net: index for index, row in enumerate(rows) for net in row}, len(rows)
 
 
-TRACKS = track_order()
 DRAWN = set()
 fets = [value for value in DEVICES.values() if "fet" in value[1]]
 widest_n = max(float(params["w"]) for _, model, params in fets if "nfet" in model)
 widest_p = max(float(params["w"]) for _, model, params in fets if "pfet" in model)
 VSS_RAIL_Y = -0.8
 CHANNEL_Y = widest_n + 1.8
-track_y = {net: CHANNEL_Y + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
-channel_top = CHANNEL_Y + (len(TRACKS) - 1) * TRACK_PITCH
+
+# A dry pass places the rows to find the tracks, which set the height of the channel.
+DRY = True
+PMOS_Y = VDD_RAIL_Y = 0.0
+n_terminals, n_end = place_row("n", NMOS_ROW)
+p_terminals, p_end = place_row("p", PMOS_ROW)
+row_end = max(n_end, p_end)
+extra = [(row_end + 1.0, 0.0, "VSS"), (row_end + 2.0, 0.0, "VDD"), (RISER_A, 0.0, "VCA"),
+         (RISER_B, 0.0, "VCB")]
+track_row, track_count = pack_tracks(n_terminals + extra, p_terminals)
+track_y = {net: CHANNEL_Y + row * TRACK_PITCH for net, row in track_row.items()}
+channel_top = CHANNEL_Y + (track_count - 1) * TRACK_PITCH
 PMOS_Y = channel_top + 1.5 + widest_p + 0.8
 VDD_RAIL_Y = PMOS_Y + 0.8
+DRY = False
+DRAWN = set()
 
 # ROWS
 n_terminals, n_end = place_row("n", NMOS_ROW)
 p_terminals, p_end = place_row("p", PMOS_ROW)
-row_end = max(n_end, p_end)
 missing = [name for name, value in DEVICES.items() if "fet" in value[1] and name not in DRAWN]
 assert not missing, f"not placed: {missing}"
 
@@ -294,11 +340,11 @@ for implant, tap_y, rail_y, name in (("psdm", -0.8, VSS_RAIL_Y, "VSS"),
         square("mcon", x, tap_y, 0.17)
         x += 0.5
     rect("m1", -0.5, rail_y - 0.3, row_end + 2.5, rail_y + 0.3)
-    top.shapes(layer_index["m1.label"]).insert(db.Text(name, nm(0.5), nm(rail_y)))
+    text("m1.label", name, 0.5, rail_y)
     rect("m1.pin", 0.2, rail_y - 0.3, 0.8, rail_y + 0.3)
 
 # drops
-track_span = {net: [] for net in TRACKS}
+track_span = {net: [] for net in track_y}
 for x, y, net in n_terminals:
     stack(x, y, "m2")
     wire("m2", x, y, x, track_y[net], 0.26)
@@ -323,12 +369,6 @@ for x, rail_y, net in ((row_end + 1.0, VSS_RAIL_Y, "VSS"), (row_end + 2.0, VDD_R
 # MIM ROW
 # Unit plates over one VSS bottom plate on m3; the kick pair sits on islands of its own. Units of
 # cell a reach line A below the row and units of cell b line B above it, both on m4.
-MIM_TOP = -4.0
-MIM_BOTTOM = MIM_TOP - MIM_SIDE
-LINE_B = -2.5
-LINE_A = MIM_BOTTOM - 1.7
-RISER_A = -4.0
-RISER_B = -2.5
 
 
 def mim_unit(x0, net):
@@ -415,16 +455,16 @@ for x, y, net in ((RISER_A, LINE_A, "VCA"), (RISER_B, LINE_B, "VCB"), (hold_x, h
             f"riser of {net} meets the drop of {pnet} at x = {px}"
 
 # tracks and port labels
-for net in TRACKS:
+for net in track_y:
     if not track_span[net]:
         continue
     x0, x1 = min(track_span[net]) - 0.4, max(track_span[net]) + 0.4
     rect("m3", x0, track_y[net] - TRACK_WIDTH / 2, x1, track_y[net] + TRACK_WIDTH / 2)
     if net in PORT_LABELS:
-        top.shapes(layer_index["m3.label"]).insert(db.Text(net, nm(x0 + 0.2), nm(track_y[net])))
+        text("m3.label", net, x0 + 0.2, track_y[net])
         rect("m3.pin", x0, track_y[net] - TRACK_WIDTH / 2, x0 + 0.4, track_y[net] + TRACK_WIDTH / 2)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
-print(f"yq_core.py: {len(DRAWN)} devices, {len(TRACKS)} tracks, "
+print(f"yq_core.py: {len(DRAWN)} devices, {track_count} tracks, "
       f"{row_end:.1f} x {VDD_RAIL_Y - LINE_A:.1f} um, {OUT}")
