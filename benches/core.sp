@@ -35,12 +35,13 @@ save i(Vxa) i(Vxb) v(HOLD)
 tran 0.5n 5u 0 0.5n
 
 * FREQUENCY
-* Ten cycles of XA about its mean, from the third upward crossing after the release.
+* Four cycles of XA about its mean, from the second upward crossing after the release, while the
+* core is still well inside its class-A range at every corner but the fast one.
 meas tran xa_dc avg i(Vxa) from=1.5u to=1.95u
 let level = xa_dc
-meas tran tfirst when i(Vxa)=level rise=3 td=2.05u
-meas tran tlast when i(Vxa)=level rise=13 td=2.05u
-let f_mhz = 10 / (tlast - tfirst) / 1e6
+meas tran tfirst when i(Vxa)=level rise=2 td=2.05u
+meas tran tlast when i(Vxa)=level rise=6 td=2.05u
+let f_mhz = 4 / (tlast - tfirst) / 1e6
 echo "f_mhz = $&f_mhz"
 meas tran xa_max max i(Vxa) from=2.05u to=5u
 meas tran xa_min min i(Vxa) from=2.05u to=5u

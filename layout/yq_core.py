@@ -22,19 +22,20 @@ NMOS_ROW = [
               "-a.XQO1b+-a.XQF2 -b.XQO1b+-b.XQF2 -a.XRO1b+-a.XRF2 -b.XRO1b+-b.XRF2"),
     ("plain", "XDCA2 XDCA3 XDCB1 XDRB3 XLA1 XLA2"),
     ("group", "XNT+XNTC XT1+XT1C XT2+XT2C"),
-    ("group", "XS2a+XS2aC XS2b+XS2bC XNB+XNBC XNP+XNPC XNCP"),
     ("group", "-a.XSR+a.XSK -b.XSR+b.XSK -a.XRSR+a.XRSK -b.XRSR+b.XRSK"),
+    ("plain", "a.XQS b.XQS a.XRQS b.XRQS"),
     ("group", "a.XST b.XST a.XRST b.XRST"),
-    ("plain", "a.XQS b.XQS a.XRQS b.XRQS XQB2 XQP XQD XNCN XBPN XBPN"),
+    ("group", "XS2a+XS2aC XS2b+XS2bC XNB+XNBC XNP+XNPC XNCP"),
+    ("plain", "XQB2 XQP XQD XNCN XBPN XBPN"),
 ]
 PMOS_ROW = [
     ("group", "a.XMPT+a.XMPTC b.XMPT+b.XMPTC a.XRMT+a.XRMTC b.XRMT+b.XRMTC"),
     ("group", "a.XPX+a.XPXC b.XPX+b.XPXC XA1+XA1C XB1+XB1C XA2+XA2C XB3+XB3C XA3+XA3C"),
-    ("plain", "XDRB1 XDRB2 XDRA1 XDCA1"),
+    ("plain", "XDRB1 XDRB2 XDRA1 XDCA1 XP2a+XP2aC XP2b+XP2bC"),
     ("group", "a.XPK+a.XPKC b.XPK+b.XPKC a.XRPK+a.XRPKC b.XRPK+b.XRPKC"),
     ("plain", "a.XRXa+a.XRXCa a.XRXb+a.XRXCb a.XRGa+a.XRGCa a.XRGb+a.XRGCb "
               "b.XRXa+b.XRXCa b.XRXb+b.XRXCb b.XRGa+b.XRGCa b.XRGb+b.XRGCb"),
-    ("plain", "a.XRMD+a.XRMDC b.XRMD+b.XRMDC XPRA+XPRAC XPRB+XPRBC XP2a+XP2aC XP2b+XP2bC "
+    ("plain", "a.XRMD+a.XRMDC b.XRMD+b.XRMDC XPRA+XPRAC XPRB+XPRBC "
               "XPB+XPBC XQB1+XQB1C XPCP XPCN XBPP XBPP"),
 ]
 
@@ -72,7 +73,7 @@ MIM_TOP = -4.0
 MIM_BOTTOM = MIM_TOP - MIM_SIDE
 LINE_B = -2.5
 LINE_A = MIM_BOTTOM - 1.7
-RISER_A = -4.0
+RISER_A = -6.0
 RISER_B = -2.5
 
 layout = db.Layout()
@@ -357,6 +358,9 @@ for x, y, net in p_terminals:
     square("via3", x, track_y[net], 0.2)
     track_span[net].append(x)
 
+# VSS runs between the state nodes' tracks over their whole length
+track_span["VSS"].append(RISER_A - 0.5)
+
 # rails to their tracks, past the rows
 for x, rail_y, net in ((row_end + 1.0, VSS_RAIL_Y, "VSS"), (row_end + 2.0, VDD_RAIL_Y, "VDD")):
     stack(x, rail_y, "m2")
@@ -375,11 +379,15 @@ def mim_unit(x0, net):
     """A 15.8 um unit in the slot at x0, its top plate reaching line A, line B or VSS."""
     capm_x0, capm_x1 = x0 + 1.1, x0 + 1.1 + MIM_SIDE
     rect("capm", capm_x0, MIM_BOTTOM, capm_x1, MIM_TOP)
-    rect("m4", capm_x0 + 0.2, MIM_BOTTOM + 0.2, capm_x1 - 0.2, MIM_TOP - 0.2)
-    for column in range(15):
-        for row in range(15):
-            square("via3", capm_x0 + 0.9 + column, MIM_BOTTOM + 0.9 + row, 0.2)
+    # The top plate is strapped by a comb of m4, not covered, because m4 over the plate only adds
+    # capacitance to the bottom plate around it.
     centre = x0 + MIM_PITCH / 2
+    for row in range(8):
+        strap_y = MIM_BOTTOM + 0.9 + 2 * row
+        wire("m4", capm_x0 + 0.5, strap_y, capm_x1 - 0.5, strap_y, 0.4)
+        for column in range(15):
+            square("via3", capm_x0 + 0.9 + column, strap_y, 0.2)
+    wire("m4", centre, MIM_BOTTOM + 0.2, centre, MIM_TOP - 0.2, 0.8)
     if net == "A":
         wire("m4", centre, MIM_BOTTOM + 0.2, centre, LINE_A, 0.8)
     elif net == "B":
@@ -387,8 +395,8 @@ def mim_unit(x0, net):
     else:
         outside = capm_x0 - 0.3 if x0 < MIM_PITCH else capm_x1 + 0.3
         inner = capm_x0 + 1 if x0 < MIM_PITCH else capm_x1 - 1
-        wire("m4", outside, MIM_TOP - 2.0, inner, MIM_TOP - 2.0, 0.6)
-        square("via3", outside, MIM_TOP - 2.0, 0.2)
+        wire("m4", outside, strap_y, inner, strap_y, 0.6)
+        square("via3", outside, strap_y, 0.2)
 
 
 def kick_pair(x0):
