@@ -15,28 +15,28 @@ OUT = os.path.join(ROOT, "build", "gds", "yq_core.gds")
 # drawn as written and then mirrored (ABCD DCBA), so every device of it shares one centroid, and a
 # dummy of the first finger's size closes each end. Each mirror device sits beside its cascode.
 NMOS_ROW = [
-    ("plain", "XHA XHB XNRA XNRB"),
+    ("plain", "XHA XHB a.XRF1 XNRA XNRB b.XRF1"),
     ("group", "-a.XQY+a.XQR1 -b.XQY+b.XQR1 -a.XRY+a.XRR1 -b.XRY+b.XRR1"),
-    ("plain", "a.XQF1 b.XQF1 a.XRF1 b.XRF1"),
+    ("plain", "a.XQF1 b.XQF1 XDRB3"),
+    ("group", "XNT+XNTC XT1+XT1C XT2+XT2C"),
+    ("plain", "XDCA2 XDCB1 XLA1 XDCA3 XLA2"),
     ("group", "-a.XQO1a+a.XQO2 -b.XQO1a+b.XQO2 -a.XRO1a+a.XRO2 -b.XRO1a+b.XRO2 "
               "-a.XQO1b+-a.XQF2 -b.XQO1b+-b.XQF2 -a.XRO1b+-a.XRF2 -b.XRO1b+-b.XRF2"),
-    ("plain", "XDCA2 XDCA3 XDCB1 XDRB3 XLA1 XLA2"),
-    ("group", "XNT+XNTC XT1+XT1C XT2+XT2C"),
+    ("plain", "a.XQS b.XQS"),
     ("group", "-a.XSR+a.XSK -b.XSR+b.XSK -a.XRSR+a.XRSK -b.XRSR+b.XRSK"),
-    ("plain", "a.XQS b.XQS a.XRQS b.XRQS"),
     ("group", "a.XST b.XST a.XRST b.XRST"),
     ("group", "XS2a+XS2aC XS2b+XS2bC XNB+XNBC XNP+XNPC XNCP"),
-    ("plain", "XQB2 XQP XQD XNCN XBPN XBPN"),
+    ("plain", "XQB2 XQP b.XRQS a.XRQS XQD XNCN XBPN XBPN"),
 ]
 PMOS_ROW = [
+    ("plain", "b.XRMD+b.XRMDC XPRB+XPRBC"),
     ("group", "a.XMPT+a.XMPTC b.XMPT+b.XMPTC a.XRMT+a.XRMTC b.XRMT+b.XRMTC"),
+    ("plain", "XP2a+XP2aC XDRB2 XP2b+XP2bC XDRB1 XDRA1 a.XRMD+a.XRMDC"),
     ("group", "a.XPX+a.XPXC b.XPX+b.XPXC XA1+XA1C XB1+XB1C XA2+XA2C XB3+XB3C XA3+XA3C"),
-    ("plain", "XDRB1 XDRB2 XDRA1 XDCA1 XP2a+XP2aC XP2b+XP2bC"),
-    ("group", "a.XPK+a.XPKC b.XPK+b.XPKC a.XRPK+a.XRPKC b.XRPK+b.XRPKC"),
-    ("plain", "a.XRXa+a.XRXCa a.XRXb+a.XRXCb a.XRGa+a.XRGCa a.XRGb+a.XRGCb "
+    ("plain", "a.XRXa+a.XRXCa a.XRXb+a.XRXCb a.XRGa+a.XRGCa a.XRGb+a.XRGCb XDCA1 "
               "b.XRXa+b.XRXCa b.XRXb+b.XRXCb b.XRGa+b.XRGCa b.XRGb+b.XRGCb"),
-    ("plain", "a.XRMD+a.XRMDC b.XRMD+b.XRMDC XPRA+XPRAC XPRB+XPRBC "
-              "XPB+XPBC XQB1+XQB1C XPCP XPCN XBPP XBPP"),
+    ("group", "a.XPK+a.XPKC b.XPK+b.XPKC a.XRPK+a.XRPKC b.XRPK+b.XRPKC"),
+    ("plain", "XPCP XPB+XPBC XQB1+XQB1C XPRA+XPRAC XPCN XBPP XBPP"),
 ]
 
 # MIM row, left to right: A and B are the units of cells a and b, K the kick pair, D a dummy.
@@ -229,23 +229,27 @@ def mos(x, kind, width, length, drain, gate, source, dummy=False):
 
 def place_row(kind, entries):
     """Expands the units and groups into fingers, draws them and returns every terminal and the
-    row's end."""
+    row's end. Neighbours in a unit whose facing columns share a net are joined on m1, and only
+    the first of the two columns keeps its drop."""
     fingers = []
     for style, text in entries:
         units = [unit.split("+") for unit in text.split()]
         if style == "group":
-            mirrored = [[name[1:] if name.startswith("-") else "-" + name for name in unit[::-1]]
-                        for unit in units[::-1]]
-            dummy = ("dummy", units[0][0].lstrip("-"))
-            fingers += [dummy] + sum(units, []) + sum(mirrored, []) + [dummy]
-        else:
-            fingers += sum(units, [])
+            units += [[name[1:] if name.startswith("-") else "-" + name for name in unit[::-1]]
+                      for unit in units[::-1]]
+            dummy = [("dummy", units[0][0].lstrip("-"))]
+            units = [dummy] + units + [dummy]
+        fingers += [(unit_index, finger) for unit_index, unit in enumerate(units) for finger in unit]
+        fingers.append((None, None))
     counts = {}
-    for finger in fingers:
+    for _, finger in fingers:
         if isinstance(finger, str):
             counts[finger.lstrip("-")] = counts.get(finger.lstrip("-"), 0) + 1
-    terminals, x = [], 0.0
-    for finger in fingers:
+    terminals, x, previous = [], 0.0, None
+    for unit_index, finger in fingers:
+        if finger is None:
+            previous = None
+            continue
         name = finger[1] if isinstance(finger, tuple) else finger.lstrip("-")
         nodes, model, params = DEVICES[name]
         assert ("pfet" if kind == "p" else "nfet") in model, f"{name} is in the wrong row"
@@ -253,6 +257,7 @@ def place_row(kind, entries):
         length = float(params["l"])
         if isinstance(finger, tuple):
             found, right = mos(x, kind, width, length, None, None, None, dummy=True)
+            source = drain = None
         else:
             drain, gate, source, body = nodes
             if finger.startswith("-"):
@@ -260,7 +265,14 @@ def place_row(kind, entries):
             assert body == ("VDD" if kind == "p" else "VSS"), f"{name}: body on {body}"
             found, right = mos(x, kind, width, length, drain, gate, source)
             DRAWN.add(name)
+        if previous and previous[0] == unit_index and previous[2] == source and source:
+            left_x = x + CONTACT_TO_EDGE
+            reach = min(max(width, 0.5), max(previous[3], 0.5))
+            base, flip = (PMOS_Y, -1) if kind == "p" else (0.0, 1)
+            rect("m1", previous[1] - 0.13, base, left_x + 0.13, base + flip * reach)
+            found = [terminal for terminal in found if terminal[0] != left_x]
         terminals += found
+        previous = (unit_index, right - CONTACT_TO_EDGE, drain, width)
         x = right + FINGER_GAP
     return terminals, x - FINGER_GAP
 
