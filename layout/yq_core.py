@@ -45,9 +45,15 @@ MIM_ROW = "D A B B K A A B D"
 MIM_UNITS = {"A": ["a.XC1", "a.XC2", "a.XC3"], "B": ["b.XC1", "b.XC2", "b.XC3"]}
 KICK = ("XCK", "XCKD")
 
-# The state nodes and the nets that rise from the MIM row take the lowest tracks, with VSS
-# between the two state nodes.
-LOW_TRACKS = ["VCA", "VSS", "VCB", "HOLD"]
+# The state nodes and the nets that rise from the MIM row take the lowest tracks. Each state node
+# runs between two grounded shields, so both see the same neighbours and not each other. QN, which
+# only a small sink holds, keeps a track of its own away from the signal nets.
+LOW_TRACKS = ["SHIELD", "VCA", "SHIELD", "VCB", "SHIELD", "HOLD", "QN"]
+SHIELD_X = -7.5
+
+# Extra track, in um past the net's last drop, that evens out the loads of the loop's two halves
+# as extracted (the cells bench's half_gain and half_lag figures).
+BALLAST = {"COMBA": 55.0, "DRB": 45.0}
 PORT_LABELS = ["IB", "VK", "VKR", "HOLD", "XA", "XB"]
 
 # LAYERS
@@ -288,7 +294,7 @@ def pack_tracks(n_terminals, p_terminals):
             low, high = span.get(net, (x, x))
             span[net] = (min(low, x), max(high, x))
             share.setdefault(net, [0, 0])[side] += 1
-    rows = [[net] for net in LOW_TRACKS]
+    rows = [[] if net == "SHIELD" else [net] for net in LOW_TRACKS]
     for side in (0, 1):
         nets = [net for net in span if net not in LOW_TRACKS + ["VDD"]
                 and (share[net][1] > share[net][0]) == bool(side)]
@@ -323,6 +329,11 @@ p_terminals, p_end = place_row("p", PMOS_ROW)
 row_end = max(n_end, p_end)
 extra = [(row_end + 1.0, 0.0, "VSS"), (row_end + 2.0, 0.0, "VDD"), (RISER_A, 0.0, "VCA"),
          (RISER_B, 0.0, "VCB")]
+ends = {}
+for x, _, net in n_terminals + p_terminals:
+    ends[net] = max(ends.get(net, x), x)
+ballast_x = {net: ends[net] + length for net, length in BALLAST.items()}
+extra += [(x, 0.0, net) for net, x in ballast_x.items()]
 track_row, track_count = pack_tracks(n_terminals + extra, p_terminals)
 track_y = {net: CHANNEL_Y + row * TRACK_PITCH for net, row in track_row.items()}
 channel_top = CHANNEL_Y + (track_count - 1) * TRACK_PITCH
@@ -352,7 +363,7 @@ for implant, tap_y, rail_y, name in (("psdm", -0.8, VSS_RAIL_Y, "VSS"),
         square("licon", x, tap_y, 0.17)
         square("mcon", x, tap_y, 0.17)
         x += 0.5
-    rect("m1", -0.5, rail_y - 0.3, row_end + 2.5, rail_y + 0.3)
+    rect("m1", SHIELD_X - 0.5 if name == "VSS" else -0.5, rail_y - 0.3, row_end + 2.5, rail_y + 0.3)
     text("m1.label", name, 0.5, rail_y)
     rect("m1.pin", 0.2, rail_y - 0.3, 0.8, rail_y + 0.3)
 
@@ -370,8 +381,19 @@ for x, y, net in p_terminals:
     square("via3", x, track_y[net], 0.2)
     track_span[net].append(x)
 
-# VSS runs between the state nodes' tracks over their whole length
-track_span["VSS"].append(RISER_A - 0.5)
+for net, x in ballast_x.items():
+    track_span[net].append(x)
+
+# shields, tied to the VSS rail past the left end of the rows
+shield_rows = [index for index, net in enumerate(LOW_TRACKS) if net == "SHIELD"]
+stack(SHIELD_X, VSS_RAIL_Y, "m2")
+wire("m2", SHIELD_X, VSS_RAIL_Y, SHIELD_X, CHANNEL_Y + max(shield_rows) * TRACK_PITCH, 0.26)
+for row in shield_rows:
+    shield_y = CHANNEL_Y + row * TRACK_PITCH
+    square("via2", SHIELD_X, shield_y, 0.2)
+    rect("m2", SHIELD_X - 0.14, shield_y - 0.185, SHIELD_X + 0.14, shield_y + 0.185)
+    shield_end = max(max(track_span[net]) for net in ("VCA", "VCB")) + 1.0
+    rect("m3", SHIELD_X - 0.4, shield_y - TRACK_WIDTH / 2, shield_end, shield_y + TRACK_WIDTH / 2)
 
 # rails to their tracks, past the rows
 for x, rail_y, net in ((row_end + 1.0, VSS_RAIL_Y, "VSS"), (row_end + 2.0, VDD_RAIL_Y, "VDD")):
