@@ -1,7 +1,6 @@
 """Layout of yq_core on sky130A, drawn with klayout.db from the placement tables below."""
 
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -14,6 +13,7 @@ OUT = os.path.join(ROOT, "build", "gds", "yq_core.gds")
 # that its drain is on the left. A device listed n times is drawn as n fingers of W/n. A group is
 # drawn as written and then mirrored (ABCD DCBA), so every device of it shares one centroid, and a
 # dummy of the first finger's size closes each end. Each mirror device sits beside its cascode.
+# Dummies have every terminal on the rail, which LVS drops, so the schematic carries none.
 NMOS_ROW = [
     ("plain", "XHA XHB a.XRF1 XNRA XNRB b.XRF1"),
     ("group", "-a.XQY+a.XQR1 -b.XQY+b.XQR1 -a.XRY+a.XRR1 -b.XRY+b.XRR1"),
@@ -39,8 +39,8 @@ PMOS_ROW = [
     ("plain", "XPCP XPB+XPBC XQB1+XQB1C XPRA+XPRAC XPCN XBPP XBPP"),
 ]
 
-# MIM row, left to right: A and B are the units of cells a and b, K the kick pair, D a dummy.
-# A sits at 1, 5, 6 and B at 2, 3, 7, so both share the centroid of K.
+# MIM row, left to right: A and B are the units of cells a and b, K the kick pair, D a dummy with
+# both plates on VSS. A sits at 1, 5, 6 and B at 2, 3, 7, so both share the centroid of K.
 MIM_ROW = "D A B B K A A B D"
 MIM_UNITS = {"A": ["a.XC1", "a.XC2", "a.XC3"], "B": ["b.XC1", "b.XC2", "b.XC3"]}
 KICK = ("XCK", "XCKD")
@@ -54,7 +54,6 @@ SHIELD_X = -7.5
 # Extra track, in um past the net's last drop, that evens out the loads of the loop's two halves
 # as extracted (the cells bench's half_gain and half_lag figures).
 BALLAST = {"COMBA": 55.0, "DRB": 45.0}
-PORT_LABELS = ["IB", "VK", "VKR", "HOLD", "XA", "XB"]
 
 # LAYERS
 LAYERS = {
@@ -169,6 +168,7 @@ def flat_devices():
 
 
 PORTS, DEVICES = flat_devices()
+PORT_LABELS = [port for port in PORTS if port not in ("VDD", "VSS")]
 
 
 # MOS
@@ -413,8 +413,7 @@ def mim_unit(x0, net):
     """A 15.8 um unit in the slot at x0, its top plate reaching line A, line B or VSS."""
     capm_x0, capm_x1 = x0 + 1.1, x0 + 1.1 + MIM_SIDE
     rect("capm", capm_x0, MIM_BOTTOM, capm_x1, MIM_TOP)
-    # The top plate is strapped by a comb of m4, not covered, because m4 over the plate only adds
-    # capacitance to the bottom plate around it.
+    # top plate strapped by a comb of m4
     centre = x0 + MIM_PITCH / 2
     for row in range(8):
         strap_y = MIM_BOTTOM + 0.9 + 2 * row
@@ -497,6 +496,7 @@ for x, y, net in ((RISER_A, LINE_A, "VCA"), (RISER_B, LINE_B, "VCB"), (hold_x, h
             f"riser of {net} meets the drop of {pnet} at x = {px}"
 
 # tracks and port labels
+assert all(net in track_y for net in PORT_LABELS), "a port has no track"
 for net in track_y:
     if not track_span[net]:
         continue
