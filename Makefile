@@ -44,7 +44,7 @@ test: setup cosim
 
 # MAIN JOB
 # The whole circuit at the typical corner: frequency, amplitude, THD and quadrature at 2 MHz.
-main: setup cosim
+main: setup cosim layout
 	signoff sim signoff/yamquad.toml osc2m --corner tt --samples 0
 
 signoff: setup cosim layout
@@ -55,7 +55,7 @@ signoff: setup cosim layout
 # The shortest benches at the corner crossings of benches/crossings.toml, outside CI.
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_passives_low,ff_hot_passives_high
 
-crossings: setup cosim
+crossings: setup cosim layout
 	signoff sim benches/crossings.toml cells top --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # MATCHING

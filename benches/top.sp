@@ -28,25 +28,27 @@ Rlq LQ MID 20k
 
 .control
 set num_threads=1
+* The core is simulated as extracted, a flat netlist in which a cell's inner net xa.sy is named
+* xa_sy, so the schematic core (--schematic) no longer has these nets.
 save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(xchip.hold) v(ASTEP) v(VT)
 save v(xchip.xcore.vk) v(xchip.xcore.vkr)
-save v(xchip.xcore.xcore.dra) v(xchip.xcore.xcore.xa.sy) v(xchip.xcore.xcore.vca) v(xchip.xcore.xcore.xa.dk)
-save v(xchip.xcore.xcore.xa.so) v(xchip.xcore.xcore.comba) v(xchip.xcore.xcore.drb) v(xchip.xcore.xcore.xb.sy)
-save v(xchip.xcore.xcore.vcb) v(xchip.xcore.xcore.xb.dk) v(xchip.xcore.xcore.xb.so) v(xchip.xcore.xcore.combb)
+save v(xchip.xcore.xcore.dra) v(xchip.xcore.xcore.xa_sy) v(xchip.xcore.xcore.vca) v(xchip.xcore.xcore.xa_dk)
+save v(xchip.xcore.xcore.xa_so) v(xchip.xcore.xcore.comba) v(xchip.xcore.xcore.drb) v(xchip.xcore.xcore.xb_sy)
+save v(xchip.xcore.xcore.vcb) v(xchip.xcore.xcore.xb_dk) v(xchip.xcore.xcore.xb_so) v(xchip.xcore.xcore.combb)
 * The largest time step is about a hundredth of the 120 ns period.
 tran 1n 49u 0 1n
 
 * HEADROOM
 * Drain-source voltages of the translinear devices of both cells. The measure takes the least of
 * them once the amplitude has settled, and from the HOLD release, less 4 kT/q.
-let vds_qr_a = v(xchip.xcore.xcore.dra) - v(xchip.xcore.xcore.xa.sy)
-let vds_qy_a = v(xchip.xcore.xcore.vca) - v(xchip.xcore.xcore.xa.sy)
-let vds_qo2_a = v(xchip.xcore.xcore.xa.dk) - v(xchip.xcore.xcore.xa.so)
-let vds_qo1_a = v(xchip.xcore.xcore.comba) - v(xchip.xcore.xcore.xa.so)
-let vds_qr_b = v(xchip.xcore.xcore.drb) - v(xchip.xcore.xcore.xb.sy)
-let vds_qy_b = v(xchip.xcore.xcore.vcb) - v(xchip.xcore.xcore.xb.sy)
-let vds_qo2_b = v(xchip.xcore.xcore.xb.dk) - v(xchip.xcore.xcore.xb.so)
-let vds_qo1_b = v(xchip.xcore.xcore.combb) - v(xchip.xcore.xcore.xb.so)
+let vds_qr_a = v(xchip.xcore.xcore.dra) - v(xchip.xcore.xcore.xa_sy)
+let vds_qy_a = v(xchip.xcore.xcore.vca) - v(xchip.xcore.xcore.xa_sy)
+let vds_qo2_a = v(xchip.xcore.xcore.xa_dk) - v(xchip.xcore.xcore.xa_so)
+let vds_qo1_a = v(xchip.xcore.xcore.comba) - v(xchip.xcore.xcore.xa_so)
+let vds_qr_b = v(xchip.xcore.xcore.drb) - v(xchip.xcore.xcore.xb_sy)
+let vds_qy_b = v(xchip.xcore.xcore.vcb) - v(xchip.xcore.xcore.xb_sy)
+let vds_qo2_b = v(xchip.xcore.xcore.xb_dk) - v(xchip.xcore.xcore.xb_so)
+let vds_qo1_b = v(xchip.xcore.xcore.combb) - v(xchip.xcore.xcore.xb_so)
 let vt = v(VT)
 
 let iouti = i(Vli)

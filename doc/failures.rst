@@ -381,3 +381,25 @@ amplitude and the loop holds the latched state. This was read from the waveforms
 from the rectifier's own nodes. No size was found that does both in the time left; a start that
 does not overshoot (the preset note above) and a rectifier copy that keeps its V_DS when clipped
 are the fixes to try.
+
+Drawn core below 5 MHz
+----------------------
+
+The first drawing of yq_core gave every net one track across a 400 um row and put each cascode
+far from its mirror device, so most nets spanned 150 to 350 um of m3 with drops of 30 to 50 um.
+The extracted core ran at 4.76 MHz at tt in the core bench, against 8.3 MHz on the schematic,
+and found no frequency at ss_cold and ss_hot. With the extracted capacitances kept on the state
+nodes alone the core ran at 7.1 MHz, and with all but those at 5.1 MHz, so most of the loss was
+on the other nodes of the loop, with DK the most sensitive for each femtofarad. Each mirror device now sits beside its cascode, nets whose spans do not overlap
+share a track, the rows are ordered for short signal nets, and neighbouring fingers of a unit
+share one drop. The core bench gives 5.49 MHz at ss_hot (doc/layout.rst).
+
+Halves of the drawn core set apart by couplings
+-----------------------------------------------
+
+A placement chosen only for short signal nets gave the extracted halves 5.3% of gain difference
+and 1.04 degrees of lag difference at tt. The packing of the tracks had put QN, which only a
+small sink holds, beside DK of cell a for a long run (13 fF) and nowhere near DK of cell b, and
+had set VCA and VCB beside different neighbours. QN now has a track of its own, each state node
+runs between two shields on VSS, and ballast track on COMBA and DRB evens the remaining loads
+(doc/layout.rst, Balance of the halves).

@@ -14,7 +14,8 @@ to DR23): the core's steering acts on the signal only and both halves of its loo
 alike, the hold ends in the circuit, the amplitude loop runs in weak inversion, and the outputs are
 parked in standby. The mismatch run predicts a quadrature sigma of 3.8 degrees (doc/matching.rst),
 which area cannot close; a quadrature loop is planned and reviewed (doc/quadrature_loop.rst) but
-not built. The core is not drawn, and the behavioural model and the controller's own bench are not
+not built. The core is drawn, checked and extracted (doc/layout.rst), and the chip's benches now
+simulate its extracted netlist. The behavioural model and the controller's own bench are not
 built. Everything that is not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
@@ -45,8 +46,8 @@ built. Everything that is not met or not built is listed in `signoff/pending`.
 Every figure below comes from the schematic (transistor netlists with junction areas and wire
 loads), with yq_ctrl acting through d_cosim, from `signoff run signoff/yamquad.toml` on a fresh
 clone of commit d3a2c58 (build/signoff/yamquad). The typical corner is tt, 1.8 V and 27 C. The
-three other corners are ss_cold and ss_hot at 1.62 V and ff_hot at 1.98 V. No extracted layout
-exists yet. Amplitudes are given as the range of the two phases, and the other rows as the worst
+three other corners are ss_cold and ss_hot at 1.62 V and ff_hot at 1.98 V. They predate the
+drawn core, whose first figures are in doc/layout.rst. Amplitudes are given as the range of the two phases, and the other rows as the worst
 value at each corner.
 
 | Row | Specification | Bench | tt | ss_cold, ss_hot, ff_hot | Status |
