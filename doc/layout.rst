@@ -236,3 +236,45 @@ The chip still starts, settles and holds its amplitude, but the extracted core m
 quadrature row at tt and doubles the distortion, although the halves agree within 0.1 degrees
 in the cells bench. The excess phase that the wiring adds in each cell is the likely cause, and
 it is not yet traced; it stands in signoff/pending.
+
+The top bench probes the cells' inner nets by their extracted names (xa_sy for xa.sy), so it
+runs only with the drawn core. ``signoff sim signoff/yamquad.toml top --samples 0`` on commit
+3230a07 (tt with -j 1, the other corners with -j 2) gave:
+
+.. list-table:: top, drawn core
+   :header-rows: 1
+
+   * - Corner
+     - f_mhz
+     - vds_margin_mv
+     - settle_cycles
+     - start_peak_ua
+     - dc_ua
+   * - tt
+     - 6.53
+     - 488
+     - 85.8
+     - 2.04 to 2.23
+     - -0.08
+   * - ss_cold
+     - 6.15
+     - 301
+     - 75.0
+     - 1.48 to 1.52
+     - -0.24 to -0.27
+   * - ss_hot
+     - 5.38
+     - 387
+     - 80.7
+     - 1.58 to 1.70
+     - -0.16 to -0.18
+   * - ff_hot
+     - 6.57
+     - 446
+     - 228
+     - 3.59 to 3.63
+     - +0.14
+
+The schematic core gave 8.06 MHz at tt and 6.63 MHz at ss_hot and clipped at ss_cold, where the
+drawn core now settles. f_top and the headroom row are met at all four corners; the start peak,
+the settling at ff_hot and the output DC are not.
