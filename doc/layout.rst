@@ -83,8 +83,8 @@ the signal nets further gave 1.04 degrees and 5.3%. The causes were unequal load
 of the two halves and couplings that one cell had and the other did not. The shields and QN's
 own track took the lag difference to 0.05 degrees but left 0.83% of gain.
 
-We then measured the halves' sensitivity to 10 fF added on each node of the extracted netlist
-(tt, 2.8 uA):
+We then measured the halves' sensitivity to 10 fF added on each node of the extracted netlist of
+commit eaf8bee (cells bench, tt, 2.8 uA):
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ core.
 Checks
 ------
 
-``signoff run signoff/yq_core.toml -j 2`` on commit c664d7a (extracted core, all four corners of
+``signoff run signoff/yq_core.toml -j 2`` on commit 41f9cc3 (extracted core, all four corners of
 the limits file):
 
 .. list-table::
@@ -157,7 +157,7 @@ the limits file):
    * - drc
      - no violation in the kit's KLayout deck or in Magic's full rules
    * - lvs
-     - layout and schematic match, 8 ports; dummies dropped and fingers merged
+     - 151 devices and 8 ports match, after dummies are dropped and fingers merged
    * - pex
      - 2838 fF of wiring capacitance over all nets, capacitance only
    * - spec, core_f_top
