@@ -174,5 +174,5 @@ benches/core.sp holds yq_core alone, from signoff/yq_core.toml, on its extracted
 5 uA from a source of 50 MOhm and 100 fF, VK and VKR from 0.75 V through 20 kOhm with VK 15 mV
 below VKR, HOLD released through 1 kOhm with a 5 ns edge at 2 us, and XA and XB into 0.9 V
 through 1 kOhm. It prints f_mhz over four cycles of XA from the second rising crossing after the
-release, with the DC and peak of XA. A run takes about 9 s at each corner. With the drawn core,
+release, with the DC and peak of XA. A run at tt takes 19 s, extraction included. With the drawn core,
 top takes 7 min 40 s at tt (commit 3230a07, one core) in place of the schematic's time above.
