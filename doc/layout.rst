@@ -234,8 +234,34 @@ bench on the schematic (``--schematic``):
 
 The chip still starts, settles and holds its amplitude, but the extracted core misses the
 quadrature row at tt and doubles the distortion, although the halves agree within 0.1 degrees
-in the cells bench. The excess phase that the wiring adds in each cell is the likely cause, and
-it is not yet traced; it stands in signoff/pending.
+in the cells bench. To tell the wiring's total load from its couplings, we reran that osc2m deck
+with ngspice on copies of its run folder, once with every extracted capacitance halved and once
+with every coupling between two nets other than the rails moved to ground on both nets:
+
+.. list-table:: osc2m, tt, extracted capacitances changed by hand
+   :header-rows: 1
+
+   * - Case
+     - quad_err_deg
+     - thd_pct (I, Q)
+     - start_peak_ua
+   * - as extracted
+     - 2.50
+     - 1.68, 4.32
+     - 2.14
+   * - halved
+     - 1.85
+     - 1.27, 3.27
+     - 2.08
+   * - couplings to ground
+     - 2.22
+     - 1.33, 4.08
+     - 2.11
+
+The quadrature error and the distortion follow the total load on the loop's nodes, and the
+couplings add little. The start peak hardly moves with the wiring, so it comes from another
+difference between the drawn and the schematic core, which is not traced yet. Both stand in
+signoff/pending.
 
 The top bench probes the cells' inner nets by their extracted names (xa_sy for xa.sy), so it
 runs only with the drawn core. ``signoff sim signoff/yamquad.toml top --samples 0`` on commit
