@@ -9,34 +9,53 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "yq_core.gds")
 
 # PLACEMENT
+# The block is folded into two tiers over the MIM row. Each tier holds an NMOS row, a channel of
+# tracks and a PMOS row; the upper tier is drawn upside down, so both PMOS rows share one n-well
+# and the VDD strip between them. Every net of the loop that is sensitive to load (COMB, DR, DK, SO,
+# NT and the replicas) keeps all its devices in one tier.
+#
 # A unit is one or more fingers side by side, joined by "+"; a leading "-" turns a finger round so
 # that its drain is on the left. A device listed n times is drawn as n fingers of W/n. A group is
 # drawn as written and then mirrored (ABCD DCBA), so every device of it shares one centroid, and a
 # dummy of the first finger's size closes each end. Each mirror device sits beside its cascode.
 # Dummies have every terminal on the rail, which LVS drops, so the schematic carries none.
-NMOS_ROW = [
-    ("plain", "XHA XHB a.XRF1 XNRA XNRB b.XRF1"),
-    ("group", "-a.XQY+a.XQR1 -b.XQY+b.XQR1 -a.XRY+a.XRR1 -b.XRY+b.XRR1"),
-    ("plain", "a.XQF1 b.XQF1 XDRB3"),
-    ("group", "XNT+XNTC XT1+XT1C XT2+XT2C"),
-    ("plain", "XDCA2 XDCB1 XLA1 XDCA3 XLA2"),
-    ("group", "-a.XQO1a+a.XQO2 -b.XQO1a+b.XQO2 -a.XRO1a+a.XRO2 -b.XRO1a+b.XRO2 "
-              "-a.XQO1b+-a.XQF2 -b.XQO1b+-b.XQF2 -a.XRO1b+-a.XRF2 -b.XRO1b+-b.XRF2"),
-    ("plain", "a.XQS b.XQS"),
-    ("group", "-a.XSR+a.XSK -b.XSR+b.XSK -a.XRSR+a.XRSK -b.XRSR+b.XRSK"),
-    ("group", "a.XST b.XST a.XRST b.XRST"),
-    ("group", "XS2a+XS2aC XS2b+XS2bC XNB+XNBC XNP+XNPC XNCP"),
-    ("plain", "XQB2 XQP b.XRQS a.XRQS XQD XNCN XBPN XBPN"),
-]
-PMOS_ROW = [
-    ("plain", "b.XRMD+b.XRMDC XPRB+XPRBC"),
-    ("group", "a.XMPT+a.XMPTC b.XMPT+b.XMPTC a.XRMT+a.XRMTC b.XRMT+b.XRMTC"),
-    ("plain", "XP2a+XP2aC XDRB2 XP2b+XP2bC XDRB1 XDRA1 a.XRMD+a.XRMDC"),
-    ("group", "a.XPX+a.XPXC b.XPX+b.XPXC XA1+XA1C XB1+XB1C XA2+XA2C XB3+XB3C XA3+XA3C"),
-    ("plain", "a.XRXa+a.XRXCa a.XRXb+a.XRXCb a.XRGa+a.XRGCa a.XRGb+a.XRGCb XDCA1 "
-              "b.XRXa+b.XRXCa b.XRXb+b.XRXCb b.XRGa+b.XRGCa b.XRGb+b.XRGCb"),
-    ("group", "a.XPK+a.XPKC b.XPK+b.XPKC a.XRPK+a.XRPKC b.XRPK+b.XRPKC"),
-    ("plain", "XPCP XPB+XPBC XQB1+XQB1C XPRA+XPRAC XPCN XBPP XBPP"),
+# A "cross" entry keeps a column of both PMOS rows free, through which the nets found in both
+# tiers rise on m4; the entries of the same name in the two tiers are drawn at the same x.
+TIERS = [
+    {   # lower tier: inputs, tau sources and bias
+        "nmos": [
+            ("plain", "XHA XHB a.XRF1 XNRA XNRB b.XRF1"),
+            ("group", "-a.XQY+a.XQR1 -b.XQY+b.XQR1 -a.XRY+a.XRR1 -b.XRY+b.XRR1"),
+            ("plain", "a.XQF1 b.XQF1 XDRB3"),
+            ("group", "a.XST b.XST a.XRST b.XRST"),
+            ("plain", "XQB2 XQP XQD XNCN XBPN XBPN"),
+        ],
+        "pmos": [
+            ("plain", "b.XRMD+b.XRMDC XPRB+XPRBC"),
+            ("group", "a.XMPT+a.XMPTC b.XMPT+b.XMPTC a.XRMT+a.XRMTC b.XRMT+b.XRMTC"),
+            ("plain", "XP2a+XP2aC XDRB2 XP2b+XP2bC XDRB1 XDRA1 a.XRMD+a.XRMDC"),
+            ("cross", "middle"),
+            ("plain", "XPCP XPB+XPBC XQB1+XQB1C XPRA+XPRAC XPCN XBPP XBPP"),
+        ],
+    },
+    {   # upper tier: output pairs, steering and the combination mirrors
+        "nmos": [
+            ("group", "XNT+XNTC XT1+XT1C XT2+XT2C"),
+            ("plain", "XDCA2 XDCB1 XLA1 XDCA3 XLA2"),
+            ("group", "-a.XQO1a+a.XQO2 -b.XQO1a+b.XQO2 -a.XRO1a+a.XRO2 -b.XRO1a+b.XRO2 "
+                      "-a.XQO1b+-a.XQF2 -b.XQO1b+-b.XQF2 -a.XRO1b+-a.XRF2 -b.XRO1b+-b.XRF2"),
+            ("plain", "a.XQS b.XQS a.XRQS b.XRQS"),
+            ("group", "-a.XSR+a.XSK -b.XSR+b.XSK -a.XRSR+a.XRSK -b.XRSR+b.XRSK"),
+            ("group", "XS2a+XS2aC XS2b+XS2bC XNB+XNBC XNP+XNPC XNCP"),
+        ],
+        "pmos": [
+            ("group", "a.XPX+a.XPXC b.XPX+b.XPXC XA1+XA1C XB1+XB1C XA2+XA2C XB3+XB3C XA3+XA3C"),
+            ("plain", "a.XRXa+a.XRXCa a.XRXb+a.XRXCb a.XRGa+a.XRGCa a.XRGb+a.XRGCb XDCA1 "
+                      "b.XRXa+b.XRXCa b.XRXb+b.XRXCb b.XRGa+b.XRGCa b.XRGb+b.XRGCb"),
+            ("cross", "middle"),
+            ("group", "a.XPK+a.XPKC b.XPK+b.XPKC a.XRPK+a.XRPKC b.XRPK+b.XRPKC"),
+        ],
+    },
 ]
 
 # MIM row, left to right: A and B are the units of cells a and b, K the kick pair, D a dummy with
@@ -45,15 +64,15 @@ MIM_ROW = "D A B B K A A B D"
 MIM_UNITS = {"A": ["a.XC1", "a.XC2", "a.XC3"], "B": ["b.XC1", "b.XC2", "b.XC3"]}
 KICK = ("XCK", "XCKD")
 
-# The state nodes and the nets that rise from the MIM row take the lowest tracks. Each state node
-# runs between two grounded shields, so both see the same neighbours and not each other. QN, which
-# only a small sink holds, keeps a track of its own away from the signal nets.
+# The state nodes and the nets that rise from the MIM row take the lowest tracks of the lower tier.
+# Each state node runs between two grounded shields, so both see the same neighbours and not each
+# other. QN, which only a small sink holds, keeps a track of its own away from the signal nets.
 LOW_TRACKS = ["SHIELD", "VCA", "SHIELD", "VCB", "SHIELD", "HOLD", "QN"]
 SHIELD_X = -7.5
 
 # Extra track, in um past the net's last drop, that evens out the loads of the loop's two halves
 # as extracted (the cells bench's half_gain and half_lag figures).
-BALLAST = {"COMBA": 55.0, "DRB": 45.0}
+BALLAST = {}
 
 # LAYERS
 LAYERS = {
@@ -81,6 +100,9 @@ LINE_A = MIM_BOTTOM - 1.7
 RISER_A = -6.0
 RISER_B = -2.5
 
+CROSS_MARGIN = 1.0
+CROSS_PITCH = 0.8
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("yq_core")
@@ -94,6 +116,8 @@ def nm(value):
 def rect(layer, x0, y0, x1, y1):
     if DRY:
         return
+    if MIRROR is not None:
+        y0, y1 = MIRROR - y0, MIRROR - y1
     top.shapes(layer_index[layer]).insert(
         db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
 
@@ -112,6 +136,8 @@ def wire(layer, x0, y0, x1, y1, width):
 
 
 def text(layer, name, x, y):
+    if MIRROR is not None:
+        y = MIRROR - y
     if not DRY:
         top.shapes(layer_index[layer]).insert(db.Text(name, nm(x), nm(y)))
 
@@ -176,7 +202,8 @@ def mos(x, kind, width, length, drain, gate, source, dummy=False):
     """One finger with its source at the left, drain at the right and gate contact toward the
     channel. Returns its terminals as (x, y, net) for the drops and its right edge."""
     flip = -1 if kind == "p" else 1
-    base = PMOS_Y if kind == "p" else 0.0
+    # every finger has its channel-side edge on the row's edge, so its drops start at the channel
+    base = PMOS_Y - WIDE["p"] + width if kind == "p" else WIDE["n"] - width
     rail = "VDD" if kind == "p" else "VSS"
     rail_y = VDD_RAIL_Y if kind == "p" else VSS_RAIL_Y
 
@@ -239,6 +266,9 @@ def place_row(kind, entries):
     the first of the two columns keeps its drop."""
     fingers = []
     for style, text in entries:
+        if style == "cross":
+            fingers.append((None, ("cross", text)))
+            continue
         units = [unit.split("+") for unit in text.split()]
         if style == "group":
             units += [[name[1:] if name.startswith("-") else "-" + name for name in unit[::-1]]
@@ -256,11 +286,18 @@ def place_row(kind, entries):
         if finger is None:
             previous = None
             continue
+        if finger[0] == "cross":
+            x = max(x, CROSS_AT.get(finger[1], 0.0))
+            CROSS_FOUND.setdefault(finger[1], []).append(x)
+            x += 2 * CROSS_MARGIN + max(len(CROSS_NETS.get(finger[1], [])) - 1, 0) * CROSS_PITCH
+            previous = None
+            continue
         name = finger[1] if isinstance(finger, tuple) else finger.lstrip("-")
         nodes, model, params = DEVICES[name]
         assert ("pfet" if kind == "p" else "nfet") in model, f"{name} is in the wrong row"
         width = float(params["w"]) / counts[name]
         length = float(params["l"])
+        FOUND_WIDE[kind] = max(FOUND_WIDE[kind], width)
         if isinstance(finger, tuple):
             found, right = mos(x, kind, width, length, None, None, None, dummy=True)
             source = drain = None
@@ -274,8 +311,8 @@ def place_row(kind, entries):
         if previous and previous[0] == unit_index and previous[2] == source and source:
             left_x = x + CONTACT_TO_EDGE
             reach = min(max(width, 0.5), max(previous[3], 0.5))
-            base, flip = (PMOS_Y, -1) if kind == "p" else (0.0, 1)
-            rect("m1", previous[1] - 0.13, base, left_x + 0.13, base + flip * reach)
+            edge, flip = (PMOS_Y - WIDE["p"], 1) if kind == "p" else (WIDE["n"], -1)
+            rect("m1", previous[1] - 0.13, edge, left_x + 0.13, edge + flip * reach)
             found = [terminal for terminal in found if terminal[0] != left_x]
         terminals += found
         previous = (unit_index, right - CONTACT_TO_EDGE, drain, width)
@@ -287,16 +324,16 @@ def place_row(kind, entries):
 # The channel holds m3 tracks; NMOS drops rise to them on m2 and PMOS drops fall to them on m4, so
 # no drop crosses another. Nets whose spans do not overlap share a track, NMOS-side nets below and
 # PMOS-side nets above.
-def pack_tracks(n_terminals, p_terminals):
+def pack_tracks(n_terminals, p_terminals, low_tracks):
     span, share = {}, {}
     for side, terminals in ((0, n_terminals), (1, p_terminals)):
         for x, _, net in terminals:
             low, high = span.get(net, (x, x))
             span[net] = (min(low, x), max(high, x))
             share.setdefault(net, [0, 0])[side] += 1
-    rows = [[] if net == "SHIELD" else [net] for net in LOW_TRACKS]
+    rows = [[] if net == "SHIELD" else [net] for net in low_tracks]
     for side in (0, 1):
-        nets = [net for net in span if net not in LOW_TRACKS + ["VDD"]
+        nets = [net for net in span if net not in low_tracks + ["VDD"]
                 and (share[net][1] > share[net][0]) == bool(side)]
         ends = []
         side_rows = []
@@ -309,99 +346,172 @@ def pack_tracks(n_terminals, p_terminals):
             else:
                 ends.append(span[net][1])
                 side_rows.append([net])
-        rows += side_rows
+        # Nets with the most drops on a side take the tracks nearest that side's row, which keeps
+        # the drops short and their parallel runs beside their neighbours' drops short.
+        drops = [sum(share[net][side] for net in row) for row in side_rows]
+        order = sorted(range(len(side_rows)), key=lambda row: drops[row], reverse=not side)
+        rows += [side_rows[row] for row in order]
     rows.append(["VDD"])
     return {net: index for index, row in enumerate(rows) for net in row}, len(rows)
 
 
-DRAWN = set()
-fets = [value for value in DEVICES.values() if "fet" in value[1]]
-widest_n = max(float(params["w"]) for _, model, params in fets if "nfet" in model)
-widest_p = max(float(params["w"]) for _, model, params in fets if "pfet" in model)
+# FLOOR PLAN
+# Dry passes place the rows to find the crossing columns and the nets that rise through them, then
+# the tracks of each tier, which set the height of its channel.
 VSS_RAIL_Y = -0.8
-CHANNEL_Y = widest_n + 1.8
-
-# A dry pass places the rows to find the tracks, which set the height of the channel.
-DRY = True
+WIDE = {"n": 0.0, "p": 0.0}
+DRY, MIRROR = True, None
 PMOS_Y = VDD_RAIL_Y = 0.0
-n_terminals, n_end = place_row("n", NMOS_ROW)
-p_terminals, p_end = place_row("p", PMOS_ROW)
-row_end = max(n_end, p_end)
-extra = [(row_end + 1.0, 0.0, "VSS"), (row_end + 2.0, 0.0, "VDD"), (RISER_A, 0.0, "VCA"),
-         (RISER_B, 0.0, "VCB")]
-ends = {}
-for x, _, net in n_terminals + p_terminals:
-    ends[net] = max(ends.get(net, x), x)
-ballast_x = {net: ends[net] + length for net, length in BALLAST.items()}
-extra += [(x, 0.0, net) for net, x in ballast_x.items()]
-track_row, track_count = pack_tracks(n_terminals + extra, p_terminals)
-track_y = {net: CHANNEL_Y + row * TRACK_PITCH for net, row in track_row.items()}
-channel_top = CHANNEL_Y + (track_count - 1) * TRACK_PITCH
-PMOS_Y = channel_top + 1.5 + widest_p + 0.8
-VDD_RAIL_Y = PMOS_Y + 0.8
-DRY = False
-DRAWN = set()
+CROSS_AT, CROSS_NETS = {}, {}
 
-# ROWS
-n_terminals, n_end = place_row("n", NMOS_ROW)
-p_terminals, p_end = place_row("p", PMOS_ROW)
+
+def tier_nets(terminals):
+    return {net for _, _, net in terminals}
+
+
+for _ in range(6):
+    DRAWN, CROSS_FOUND, placed = set(), {}, []
+    for tier in TIERS:
+        FOUND_WIDE = {"n": 0.0, "p": 0.0}
+        n_terminals, n_end = place_row("n", tier["nmos"])
+        p_terminals, p_end = place_row("p", tier["pmos"])
+        placed.append((n_terminals, p_terminals, max(n_end, p_end)))
+        tier["wide"] = dict(FOUND_WIDE)
+    columns = {name: max(found) for name, found in CROSS_FOUND.items()}
+    lower = tier_nets(placed[0][0] + placed[0][1]) | {"VCA", "VCB", "HOLD"}
+    upper = tier_nets(placed[1][0] + placed[1][1])
+    crossing = {}
+    for net in sorted((lower & upper) - {"VDD", "VSS"}):
+        xs = [x for terminals in placed for side in terminals[:2] for x, _, name in side if name == net]
+        centre = (min(xs) + max(xs)) / 2
+        nearest = min(columns, key=lambda name: abs(columns[name] - centre))
+        crossing.setdefault(nearest, []).append(net)
+    if columns == CROSS_AT and crossing == CROSS_NETS:
+        break
+    CROSS_AT, CROSS_NETS = columns, crossing
 missing = [name for name, value in DEVICES.items() if "fet" in value[1] and name not in DRAWN]
 assert not missing, f"not placed: {missing}"
+row_end = max(end for _, _, end in placed)
+riser_x = {net: CROSS_AT[name] + CROSS_MARGIN + index * CROSS_PITCH
+           for name, nets in CROSS_NETS.items() for index, net in enumerate(nets)}
 
-rect("nsdm", -0.125, -0.3, n_end + 0.125, widest_n + 0.125)
-rect("psdm", -0.125, PMOS_Y + 0.3, p_end + 0.125, PMOS_Y - widest_p - 0.125)
-rect("nwell", -1.0, PMOS_Y - widest_p - 1.2, row_end + 3.0, PMOS_Y + 1.5)
+plans = []
+for index, (n_terminals, p_terminals, _) in enumerate(placed):
+    nets = tier_nets(n_terminals + p_terminals)
+    extra = [(row_end + 1.0, 0.0, "VSS"), (row_end + 2.0, 0.0, "VDD")]
+    if index == 0:
+        extra += [(RISER_A, 0.0, "VCA"), (RISER_B, 0.0, "VCB")]
+    ends = {}
+    for x, _, net in n_terminals + p_terminals:
+        ends[net] = max(ends.get(net, x), x)
+    ballast_x = {net: ends[net] + length for net, length in BALLAST.items() if net in ends}
+    extra += [(x, 0.0, net) for net, x in ballast_x.items()]
+    risers = [(x, 0.0, net) for net, x in riser_x.items()]
+    low_tracks = LOW_TRACKS if index == 0 else []
+    track_row, track_count = pack_tracks(n_terminals + extra, p_terminals + risers, low_tracks)
+    wide = TIERS[index]["wide"]
+    channel_y = wide["n"] + 1.8
+    track_y = {net: channel_y + row * TRACK_PITCH for net, row in track_row.items()}
+    channel_top = channel_y + (track_count - 1) * TRACK_PITCH
+    pmos_y = channel_top + 1.5 + wide["p"] + 0.8
+    plans.append({"track_y": track_y, "tracks": track_count, "pmos_y": pmos_y, "wide": wide,
+                  "channel_y": channel_y,
+                  "vdd_y": pmos_y + 0.8, "ballast_x": ballast_x, "low_tracks": low_tracks})
+plans[0]["mirror"] = None
+plans[1]["mirror"] = plans[0]["vdd_y"] + plans[1]["vdd_y"]
 
-# taps and rails
-for implant, tap_y, rail_y, name in (("psdm", -0.8, VSS_RAIL_Y, "VSS"),
-                                      ("nsdm", PMOS_Y + 0.8, VDD_RAIL_Y, "VDD")):
-    rect("tap", -0.5, tap_y - 0.2, row_end + 2.5, tap_y + 0.2)
-    rect(implant, -0.625, tap_y - 0.45, row_end + 2.625, tap_y + 0.5 if name == "VSS" else tap_y + 0.45)
-    rect("li", -0.5, tap_y - 0.085, row_end + 2.5, tap_y + 0.085)
-    x = -0.25
-    while x < row_end + 2.2:
-        square("licon", x, tap_y, 0.17)
-        square("mcon", x, tap_y, 0.17)
-        x += 0.5
-    rect("m1", SHIELD_X - 0.5 if name == "VSS" else -0.5, rail_y - 0.3, row_end + 2.5, rail_y + 0.3)
-    text("m1.label", name, 0.5, rail_y)
-    rect("m1.pin", 0.2, rail_y - 0.3, 0.8, rail_y + 0.3)
 
-# drops
-track_span = {net: [] for net in track_y}
-for x, y, net in n_terminals:
-    stack(x, y, "m2")
-    wire("m2", x, y, x, track_y[net], 0.26)
-    square("via2", x, track_y[net], 0.2)
-    rect("m2", x - 0.14, track_y[net] - 0.185, x + 0.14, track_y[net] + 0.185)
-    track_span[net].append(x)
-for x, y, net in p_terminals:
-    stack(x, y, "m4")
-    wire("m4", x, y, x, track_y[net], M4_WIDTH)
-    square("via3", x, track_y[net], 0.2)
-    track_span[net].append(x)
+def top_y(plan, y):
+    """A tier's local y in the block's coordinates."""
+    return y if plan["mirror"] is None else plan["mirror"] - y
 
-for net, x in ballast_x.items():
-    track_span[net].append(x)
 
-# shields, tied to the VSS rail past the left end of the rows
-shield_rows = [index for index, net in enumerate(LOW_TRACKS) if net == "SHIELD"]
-stack(SHIELD_X, VSS_RAIL_Y, "m2")
-wire("m2", SHIELD_X, VSS_RAIL_Y, SHIELD_X, CHANNEL_Y + max(shield_rows) * TRACK_PITCH, 0.26)
-for row in shield_rows:
-    shield_y = CHANNEL_Y + row * TRACK_PITCH
-    square("via2", SHIELD_X, shield_y, 0.2)
-    rect("m2", SHIELD_X - 0.14, shield_y - 0.185, SHIELD_X + 0.14, shield_y + 0.185)
-    shield_end = max(max(track_span[net]) for net in ("VCA", "VCB")) + 1.0
-    rect("m3", SHIELD_X - 0.4, shield_y - TRACK_WIDTH / 2, shield_end, shield_y + TRACK_WIDTH / 2)
+# TIERS
+DRY = False
+DRAWN = set()
+for index, plan in enumerate(plans):
+    MIRROR, PMOS_Y, VDD_RAIL_Y = plan["mirror"], plan["pmos_y"], plan["vdd_y"]
+    WIDE, CHANNEL_Y = plan["wide"], plan["channel_y"]
+    track_y = plan["track_y"]
+    n_terminals, n_end = place_row("n", TIERS[index]["nmos"])
+    p_terminals, p_end = place_row("p", TIERS[index]["pmos"])
+    plan["p_terminals"] = p_terminals
 
-# rails to their tracks, past the rows
-for x, rail_y, net in ((row_end + 1.0, VSS_RAIL_Y, "VSS"), (row_end + 2.0, VDD_RAIL_Y, "VDD")):
-    stack(x, rail_y, "m2")
-    wire("m2", x, rail_y, x, track_y[net], 0.26)
-    square("via2", x, track_y[net], 0.2)
-    rect("m2", x - 0.14, track_y[net] - 0.185, x + 0.14, track_y[net] + 0.185)
-    track_span[net].append(x)
+    rect("nsdm", -0.125, -0.3, n_end + 0.125, WIDE["n"] + 0.125)
+    rect("psdm", -0.125, PMOS_Y + 0.3, p_end + 0.125, PMOS_Y - WIDE["p"] - 0.125)
+    rect("nwell", -1.0, PMOS_Y - WIDE["p"] - 1.2, row_end + 3.0, PMOS_Y + 1.5)
+
+    # taps and rails
+    for implant, tap_y, rail_y, name in (("psdm", -0.8, VSS_RAIL_Y, "VSS"),
+                                          ("nsdm", PMOS_Y + 0.8, VDD_RAIL_Y, "VDD")):
+        rect("tap", -0.5, tap_y - 0.2, row_end + 2.5, tap_y + 0.2)
+        rect(implant, -0.625, tap_y - 0.45, row_end + 2.625,
+             tap_y + 0.5 if name == "VSS" else tap_y + 0.45)
+        rect("li", -0.5, tap_y - 0.085, row_end + 2.5, tap_y + 0.085)
+        x = -0.25
+        while x < row_end + 2.2:
+            square("licon", x, tap_y, 0.17)
+            square("mcon", x, tap_y, 0.17)
+            x += 0.5
+        rail_left = SHIELD_X - 0.5 if name == "VSS" and index == 0 else -0.5
+        rail_right = row_end + 3.9 if name == "VSS" else row_end + 2.5
+        rect("m1", rail_left, rail_y - 0.3, rail_right, rail_y + 0.3)
+        if index == 0:
+            text("m1.label", name, 0.5, rail_y)
+            rect("m1.pin", 0.2, rail_y - 0.3, 0.8, rail_y + 0.3)
+
+    # drops
+    track_span = {net: [] for net in track_y}
+    for x, y, net in n_terminals:
+        stack(x, y, "m2")
+        wire("m2", x, y, x, track_y[net], 0.26)
+        square("via2", x, track_y[net], 0.2)
+        rect("m2", x - 0.14, track_y[net] - 0.185, x + 0.14, track_y[net] + 0.185)
+        track_span[net].append(x)
+    for x, y, net in p_terminals:
+        stack(x, y, "m4")
+        wire("m4", x, y, x, track_y[net], M4_WIDTH)
+        square("via3", x, track_y[net], 0.2)
+        track_span[net].append(x)
+    for net, x in plan["ballast_x"].items():
+        track_span[net].append(x)
+    for net, x in riser_x.items():
+        track_span[net].append(x)
+        square("via3", x, track_y[net], 0.2)
+
+    # shields, tied to the VSS rail past the left end of the rows
+    shield_rows = [row for row, net in enumerate(plan["low_tracks"]) if net == "SHIELD"]
+    if shield_rows:
+        stack(SHIELD_X, VSS_RAIL_Y, "m2")
+        wire("m2", SHIELD_X, VSS_RAIL_Y, SHIELD_X, CHANNEL_Y + max(shield_rows) * TRACK_PITCH, 0.26)
+    for row in shield_rows:
+        shield_y = CHANNEL_Y + row * TRACK_PITCH
+        square("via2", SHIELD_X, shield_y, 0.2)
+        rect("m2", SHIELD_X - 0.14, shield_y - 0.185, SHIELD_X + 0.14, shield_y + 0.185)
+        shield_end = max(max(track_span[net]) for net in ("VCA", "VCB")) + 1.0
+        rect("m3", SHIELD_X - 0.4, shield_y - TRACK_WIDTH / 2, shield_end, shield_y + TRACK_WIDTH / 2)
+
+    # rails to their tracks, past the rows
+    for x, rail_y, net in ((row_end + 1.0, VSS_RAIL_Y, "VSS"), (row_end + 2.0, VDD_RAIL_Y, "VDD")):
+        stack(x, rail_y, "m2")
+        wire("m2", x, rail_y, x, track_y[net], 0.26)
+        square("via2", x, track_y[net], 0.2)
+        rect("m2", x - 0.14, track_y[net] - 0.185, x + 0.14, track_y[net] + 0.185)
+        track_span[net].append(x)
+    plan["track_span"] = track_span
+MIRROR = None
+track_y, track_span = plans[0]["track_y"], plans[0]["track_span"]
+WIDE, CHANNEL_Y = plans[0]["wide"], plans[0]["channel_y"]
+p_terminals = plans[0]["p_terminals"]
+PMOS_Y, VDD_RAIL_Y = plans[0]["pmos_y"], plans[0]["vdd_y"]
+
+# between the tiers: the crossing nets on m4 through the columns, VSS past the right end
+for net, x in riser_x.items():
+    wire("m4", x, plans[0]["track_y"][net], x, top_y(plans[1], plans[1]["track_y"][net]), M4_WIDTH)
+link_x = row_end + 3.5
+stack(link_x, VSS_RAIL_Y, "m2")
+stack(link_x, top_y(plans[1], VSS_RAIL_Y), "m2")
+wire("m2", link_x, VSS_RAIL_Y, link_x, top_y(plans[1], VSS_RAIL_Y), 0.26)
 
 
 # MIM ROW
@@ -496,17 +606,23 @@ for x, y, net in ((RISER_A, LINE_A, "VCA"), (RISER_B, LINE_B, "VCB"), (hold_x, h
             f"riser of {net} meets the drop of {pnet} at x = {px}"
 
 # tracks and port labels
-assert all(net in track_y for net in PORT_LABELS), "a port has no track"
-for net in track_y:
-    if not track_span[net]:
-        continue
-    x0, x1 = min(track_span[net]) - 0.4, max(track_span[net]) + 0.4
-    rect("m3", x0, track_y[net] - TRACK_WIDTH / 2, x1, track_y[net] + TRACK_WIDTH / 2)
-    if net in PORT_LABELS:
-        text("m3.label", net, x0 + 0.2, track_y[net])
-        rect("m3.pin", x0, track_y[net] - TRACK_WIDTH / 2, x0 + 0.4, track_y[net] + TRACK_WIDTH / 2)
+assert all(any(net in plan["track_y"] for plan in plans) for net in PORT_LABELS), "a port has no track"
+labelled = set()
+for plan in plans:
+    MIRROR = plan["mirror"]
+    for net, y in plan["track_y"].items():
+        if not plan["track_span"][net]:
+            continue
+        x0, x1 = min(plan["track_span"][net]) - 0.4, max(plan["track_span"][net]) + 0.4
+        rect("m3", x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+        if net in PORT_LABELS and net not in labelled:
+            labelled.add(net)
+            text("m3.label", net, x0 + 0.2, y)
+            rect("m3.pin", x0, y - TRACK_WIDTH / 2, x0 + 0.4, y + TRACK_WIDTH / 2)
+MIRROR = None
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
-print(f"yq_core.py: {len(DRAWN)} devices, {track_count} tracks, "
-      f"{row_end:.1f} x {VDD_RAIL_Y - LINE_A:.1f} um, {OUT}")
+height = top_y(plans[1], VSS_RAIL_Y) - LINE_A
+print(f"yq_core.py: {len(DRAWN)} devices, {plans[0]['tracks']} + {plans[1]['tracks']} tracks, "
+      f"{row_end:.1f} x {height:.1f} um, crossing {sum(len(n) for n in CROSS_NETS.values())}, {OUT}")
