@@ -28,6 +28,7 @@ TIERS = [
             ("group", "-a.XQY+a.XQR1 -b.XQY+b.XQR1 -a.XRY+a.XRR1 -b.XRY+b.XRR1"),
             ("plain", "a.XQF1 b.XQF1 XDRB3"),
             ("group", "a.XST b.XST a.XRST b.XRST"),
+            ("group", "XNB+XNBC XNP+XNPC XNCP"),
             ("plain", "XQB2 XQP XQD XNCN XBPN XBPN"),
         ],
         "pmos": [
@@ -42,11 +43,11 @@ TIERS = [
         "nmos": [
             ("group", "XNT+XNTC XT1+XT1C XT2+XT2C"),
             ("plain", "XDCA2 XDCB1 XLA1 XDCA3 XLA2"),
+            ("group", "XS2a+XS2aC XS2b+XS2bC"),
             ("group", "-a.XQO1a+a.XQO2 -b.XQO1a+b.XQO2 -a.XRO1a+a.XRO2 -b.XRO1a+b.XRO2 "
                       "-a.XQO1b+-a.XQF2 -b.XQO1b+-b.XQF2 -a.XRO1b+-a.XRF2 -b.XRO1b+-b.XRF2"),
             ("plain", "a.XQS b.XQS a.XRQS b.XRQS"),
             ("group", "-a.XSR+a.XSK -b.XSR+b.XSK -a.XRSR+a.XRSK -b.XRSR+b.XRSK"),
-            ("group", "XS2a+XS2aC XS2b+XS2bC XNB+XNBC XNP+XNPC XNCP"),
         ],
         "pmos": [
             ("group", "a.XPX+a.XPXC b.XPX+b.XPXC XA1+XA1C XB1+XB1C XA2+XA2C XB3+XB3C XA3+XA3C"),
