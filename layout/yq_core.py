@@ -195,6 +195,7 @@ def flat_devices():
 
 
 PORTS, DEVICES = flat_devices()
+DEVICE_NETS = {net for nodes, _, _ in DEVICES.values() for net in nodes}
 PORT_LABELS = [port for port in PORTS if port not in ("VDD", "VSS")]
 
 
@@ -325,6 +326,20 @@ def place_row(kind, entries):
 # The channel holds m3 tracks; NMOS drops rise to them on m2 and PMOS drops fall to them on m4, so
 # no drop crosses another. Nets whose spans do not overlap share a track, NMOS-side nets below and
 # PMOS-side nets above.
+def side_of(net):
+    """The cell that a net belongs to, or None for a net that both share."""
+    if net[:2] in ("a.", "b."):
+        return net[0]
+    if net in DEVICE_NETS and net[-1:] in ("A", "B") and net[:-1] + "AB"[net[-1] == "A"] in DEVICE_NETS:
+        return net[-1].lower()
+    return None
+
+
+def opposite(row, other):
+    sides = {side_of(net) for net in row}, {side_of(net) for net in other}
+    return ("a" in sides[0] and "b" in sides[1]) or ("b" in sides[0] and "a" in sides[1])
+
+
 def pack_tracks(n_terminals, p_terminals, low_tracks):
     span, share = {}, {}
     for side, terminals in ((0, n_terminals), (1, p_terminals)):
@@ -351,7 +366,17 @@ def pack_tracks(n_terminals, p_terminals, low_tracks):
         # the drops short and their parallel runs beside their neighbours' drops short.
         drops = [sum(share[net][side] for net in row) for row in side_rows]
         order = sorted(range(len(side_rows)), key=lambda row: drops[row], reverse=not side)
-        rows += [side_rows[row] for row in order]
+        side_rows = [side_rows[row] for row in order]
+        # Nets of the two cells keep off neighbouring tracks where they can, because a coupling
+        # between them acts as a cross path between the loop's halves.
+        for row in range(len(side_rows) - 1):
+            if not opposite(side_rows[row], side_rows[row + 1]):
+                continue
+            for other in range(row + 2, len(side_rows)):
+                if not opposite(side_rows[row], side_rows[other]):
+                    side_rows[row + 1], side_rows[other] = side_rows[other], side_rows[row + 1]
+                    break
+        rows += side_rows
     rows.append(["VDD"])
     return {net: index for index, row in enumerate(rows) for net in row}, len(rows)
 
@@ -387,6 +412,8 @@ for _ in range(6):
         centre = (min(xs) + max(xs)) / 2
         nearest = min(columns, key=lambda name: abs(columns[name] - centre))
         crossing.setdefault(nearest, []).append(net)
+    for nets in crossing.values():
+        nets.sort(key=lambda net: "a b".index(side_of(net) or " "))
     if columns == CROSS_AT and crossing == CROSS_NETS:
         break
     CROSS_AT, CROSS_NETS = columns, crossing
