@@ -71,9 +71,11 @@ KICK = ("XCK", "XCKD")
 LOW_TRACKS = ["SHIELD", "VCA", "SHIELD", "VCB", "SHIELD", "HOLD", "QN"]
 SHIELD_X = -7.5
 
-# Extra track, in um past the net's last drop, that evens out the loads of the loop's two halves
-# as extracted (the cells bench's half_gain and half_lag figures).
-BALLAST = {}
+# Ballast plates, in um of length, that even out the loads of the loop's two halves as extracted
+# (the cells bench's half_gain and half_lag figures). Each is an m3 plate at the end of the net's
+# track in the tier named, past the rows, over an m2 plate on VSS.
+BALLAST = {"b.DK": (1, 60.0)}
+BALLAST_HEIGHT = 4.0
 
 # LAYERS
 LAYERS = {
@@ -432,7 +434,8 @@ for index, (n_terminals, p_terminals, _) in enumerate(placed):
     ends = {}
     for x, _, net in n_terminals + p_terminals:
         ends[net] = max(ends.get(net, x), x)
-    ballast_x = {net: ends[net] + length for net, length in BALLAST.items() if net in ends}
+    ballast_x = {net: row_end + 4.0 + length for net, (tier, length) in BALLAST.items()
+                 if tier == index}
     extra += [(x, 0.0, net) for net, x in ballast_x.items()]
     risers = [(x, 0.0, net) for net, x in riser_x.items()]
     low_tracks = LOW_TRACKS if index == 0 else []
@@ -501,8 +504,15 @@ for index, plan in enumerate(plans):
         wire("m4", x, y, x, track_y[net], M4_WIDTH)
         square("via3", x, track_y[net], 0.2)
         track_span[net].append(x)
+    # Plates of neighbouring tracks share the space between them.
+    plates = sorted(track_y[net] for net in plan["ballast_x"])
     for net, x in plan["ballast_x"].items():
         track_span[net].append(x)
+        y = track_y[net]
+        low = max([y - BALLAST_HEIGHT / 2] + [(y + other) / 2 + 0.2 for other in plates if other < y])
+        high = min([y + BALLAST_HEIGHT / 2] + [(y + other) / 2 - 0.2 for other in plates if other > y])
+        rect("m3", row_end + 4.0, low, x, high)
+        rect("m2", row_end + 3.37, low - 0.3, x + 0.3, high + 0.3)
     for net, x in riser_x.items():
         track_span[net].append(x)
         square("via3", x, track_y[net], 0.2)
