@@ -74,7 +74,7 @@ SHIELD_X = -7.5
 # Ballast plates, in um of length, that even out the loads of the loop's two halves as extracted
 # (the cells bench's half_gain and half_lag figures). Each is an m3 plate at the end of the net's
 # track in the tier named, past the rows, over an m2 plate on VSS.
-BALLAST = {"b.DK": (1, 60.0)}
+BALLAST = {"b.DK": (1, 64.0)}
 BALLAST_HEIGHT = 4.0
 
 # LAYERS
