@@ -206,7 +206,7 @@ def mos(x, kind, width, length, drain, gate, source, dummy=False):
     """One finger with its source at the left, drain at the right and gate contact toward the
     channel. Returns its terminals as (x, y, net) for the drops and its right edge."""
     flip = -1 if kind == "p" else 1
-    # every finger has its channel-side edge on the row's edge, so its drops start at the channel
+    # Every finger has its channel-side edge on the row's edge, so its drops start at the channel.
     base = PMOS_Y - WIDE["p"] + width if kind == "p" else WIDE["n"] - width
     rail = "VDD" if kind == "p" else "VSS"
     rail_y = VDD_RAIL_Y if kind == "p" else VSS_RAIL_Y
@@ -419,6 +419,8 @@ for _ in range(6):
     if columns == CROSS_AT and crossing == CROSS_NETS:
         break
     CROSS_AT, CROSS_NETS = columns, crossing
+else:
+    sys.exit("yq_core.py: the crossing columns do not settle")
 missing = [name for name, value in DEVICES.items() if "fet" in value[1] and name not in DRAWN]
 assert not missing, f"not placed: {missing}"
 row_end = max(end for _, _, end in placed)
@@ -427,13 +429,9 @@ riser_x = {net: CROSS_AT[name] + CROSS_MARGIN + index * CROSS_PITCH
 
 plans = []
 for index, (n_terminals, p_terminals, _) in enumerate(placed):
-    nets = tier_nets(n_terminals + p_terminals)
     extra = [(row_end + 1.0, 0.0, "VSS"), (row_end + 2.0, 0.0, "VDD")]
     if index == 0:
         extra += [(RISER_A, 0.0, "VCA"), (RISER_B, 0.0, "VCB")]
-    ends = {}
-    for x, _, net in n_terminals + p_terminals:
-        ends[net] = max(ends.get(net, x), x)
     ballast_x = {net: row_end + 4.0 + length for net, (tier, length) in BALLAST.items()
                  if tier == index}
     extra += [(x, 0.0, net) for net, x in ballast_x.items()]
@@ -445,9 +443,9 @@ for index, (n_terminals, p_terminals, _) in enumerate(placed):
     track_y = {net: channel_y + row * TRACK_PITCH for net, row in track_row.items()}
     channel_top = channel_y + (track_count - 1) * TRACK_PITCH
     pmos_y = channel_top + 1.5 + wide["p"] + 0.8
-    plans.append({"track_y": track_y, "tracks": track_count, "pmos_y": pmos_y, "wide": wide,
-                  "channel_y": channel_y,
-                  "vdd_y": pmos_y + 0.8, "ballast_x": ballast_x, "low_tracks": low_tracks})
+    plans.append({"track_y": track_y, "tracks": track_count, "pmos_y": pmos_y, "vdd_y": pmos_y + 0.8,
+                  "wide": wide, "channel_y": channel_y, "ballast_x": ballast_x,
+                  "low_tracks": low_tracks})
 plans[0]["mirror"] = None
 plans[1]["mirror"] = plans[0]["vdd_y"] + plans[1]["vdd_y"]
 
