@@ -403,3 +403,16 @@ small sink holds, beside DK of cell a for a long run (13 fF) and nowhere near DK
 had set VCA and VCB beside different neighbours. QN now has a track of its own, each state node
 runs between two shields on VSS, and ballast track on COMBA and DRB evens the remaining loads
 (doc/layout.rst, Balance of the halves).
+
+Quadrature and distortion set by the drawn core's wiring
+--------------------------------------------------------
+
+With the one-row drawing the chip's osc2m at tt gave 2.50 degrees of quadrature error and 1.68%
+and 4.32% of THD, against 0.79 degree and 0.49% and 1.53% on the schematic, although the halves
+agreed within 0.1 degree in the cells bench. Removing the extracted capacitances of one group of
+nets at a time showed that COMB, the replicas and DK carry the effect, and the state nodes and
+bias nets none of it. Most of their wiring was in drops: every finger sat on its rail side, so a
+narrow device's drop crossed the height of the widest one, beside its neighbours' drops. The
+block is now folded into two tiers with every finger on the channel edge of its row, COMB, DK and
+the replicas each in one tier, and the two cells' nets off neighbouring tracks. osc2m gives 1.56
+degrees and 0.93% and 3.57% at tt (doc/layout.rst, Whole circuit with the drawn core).
