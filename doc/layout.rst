@@ -23,7 +23,8 @@ The block is folded into two tiers over the MIM row. From the bottom up it holds
   NMOS row and its own VSS rail.
 
 The lower tier holds the input pairs with their replicas and forcing devices, the tau sources,
-the steering tails, the I_B diodes and cascode bias, the quench and the decoupling devices. The
+the steering tails, the I_B diodes and cascode bias, the VR diodes, the state switches, the
+quench release and the decoupling devices. The
 upper tier holds the output pairs, the steering pairs, the quench devices, the NT mirror, the
 2 I_B sinks on COMBB, the cross mirrors on COMBA and COMBB, the replicas' mirrors into COMB and
 the gain sources. COMB, DK, SO, NT and every net of a replica's output side therefore stay within
