@@ -431,10 +431,49 @@ back costs 0.8 degree in osc2m. The final drawing gave, in full:
      - -0.089, -0.082
 
 The outputs settle to 1.0 uA peak within about 30 us of the release of HOLD and hold it to the
-end of the record. The quadrature row is met at tt with the drawn core. The distortion of Q is still more
-than twice the schematic's, and with no wiring at all it would be 1.77%, so wiring alone cannot
-bring Q under the 1% row. The start peak is unchanged by the drawing and is not traced yet. All
-three stand in signoff/pending.
+end of the record. The quadrature row is met at tt with the drawn core. The distortion of Q is
+still more than twice the schematic's, and with no wiring at all it would be 1.77%, so wiring
+alone cannot bring Q under the 1% row. The start peak is unchanged by the drawing and is not
+traced yet.
+
+The same bench at the other corners (``--corner ss_cold,ss_hot,ff_hot --samples 0 -j 2``, drawing
+of 7ef5388):
+
+.. list-table:: osc2m, drawing of 7ef5388
+   :header-rows: 1
+
+   * - Corner
+     - amp_ua (I, Q)
+     - thd_pct (I, Q)
+     - quad_err_deg
+     - start_peak_ua
+     - dc_ua
+   * - ss_cold
+     - 1.32, 1.34
+     - 2.64, 6.57
+     - 2.86
+     - 1.61
+     - -0.29 to -0.31
+   * - ss_hot
+     - 1.09, 1.09
+     - 0.79, 3.95
+     - 1.92
+     - 2.11
+     - -0.18
+   * - ff_hot
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+
+At ff_hot the core starts with a peak near 3.4 uA, and the amplitude loop then pulls the gain
+down until the outputs swing only -0.1 to +0.5 uA at 30 to 40 us, so the output never crosses
+zero in the tuning stretch and the bench stops there (waveform of a rerun of the deck that writes
+the outputs at 40 us). On the schematic that corner gave 0.73 uA. This is the start and preset
+problem that signoff/pending already holds for ff_hot (settle, start peak), made worse by the
+drawn core; the quadrature error at ss_cold is 2.86 degrees against 1.84 on the schematic. All
+of these stand in signoff/pending.
 
 Top bench, one-row drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
