@@ -100,8 +100,9 @@ Balance of the halves
 The cells bench compares the loop's two halves (a cell with the path into it) at the loop
 frequency. The one-row drawing needed ballast on COMBA and DRB to bring them within the project's
 rows. The two-tier drawing, before any ballast, gave +1.19% and -1.28 degrees at tt. We measured
-the halves' response to 10 fF added on one node of its extracted netlist (cells bench, tt,
-2.8 uA, drawing of commit 260cb90 with a trial ballast of track on DRB and VCB):
+the halves' response to 10 fF from one node to VSS, added to the extracted netlist in a copy of
+the bench's run folder and run with ngspice (cells bench, tt, 2.8 uA, drawing of commit 260cb90
+with a trial ballast of track on DRB and VCB):
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +123,7 @@ the halves' response to 10 fF added on one node of its extracted netlist (cells 
      - -0.47, 0.00%
      - +0.39, -0.33 degrees
    * - SO, CR, DKR of either cell
-     - under 0.03%
+     - under 0.04%
      - under 0.01 degree
 
 Only b.DK moves both figures in the ratio that the unballasted drawing needs, and its track
