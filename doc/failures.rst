@@ -554,3 +554,38 @@ devices left -0.42 uA of offset. The replica costs 4 uA, and the I_N sinks of yq
 At commit 112bf02 (`signoff sim signoff/yamquad.toml BENCH --corner C -j 1 --samples 0`,
 schematic) top at ss_cold settles in 77.1 cycles at 7.71 MHz with a headroom of 294 mV and a
 largest output of 1.34 uA, and amp5m reads 0.99 uA at tt at 309.5 uW and 1.09 uA at ff_hot.
+
+Drawn core below 5 MHz
+----------------------
+
+The first drawing of yq_core gave every net one track across a 400 um row and put each cascode
+far from its mirror device, so most nets spanned 150 to 350 um of m3 with drops of 30 to 50 um.
+The extracted core ran at 4.76 MHz at tt in the core bench, against 8.3 MHz on the schematic,
+and found no frequency at ss_cold and ss_hot. With the extracted capacitances kept on the state
+nodes alone the core ran at 7.1 MHz, and with all but those at 5.1 MHz, so most of the loss was
+on the other nodes of the loop, with DK the most sensitive for each femtofarad. Each mirror device now sits beside its cascode, nets whose spans do not overlap
+share a track, the rows are ordered for short signal nets, and neighbouring fingers of a unit
+share one drop. The core bench gives 5.49 MHz at ss_hot (doc/layout.rst).
+
+Halves of the drawn core set apart by couplings
+-----------------------------------------------
+
+A placement chosen only for short signal nets gave the extracted halves 5.3% of gain difference
+and 1.04 degrees of lag difference at tt. The packing of the tracks had put QN, which only a
+small sink holds, beside DK of cell a for a long run (13 fF) and nowhere near DK of cell b, and
+had set VCA and VCB beside different neighbours. QN now has a track of its own, each state node
+runs between two shields on VSS, and ballast track on COMBA and DRB evens the remaining loads
+(doc/layout.rst, Balance of the halves).
+
+Quadrature and distortion set by the drawn core's wiring
+--------------------------------------------------------
+
+With the one-row drawing the chip's osc2m at tt gave 2.50 degrees of quadrature error and 1.68%
+and 4.32% of THD, against 0.79 degree and 0.49% and 1.53% on the schematic, although the halves
+agreed within 0.1 degree in the cells bench. Removing the extracted capacitances of one group of
+nets at a time showed that COMB, the replicas and DK carry the effect, and the state nodes and
+bias nets none of it. Most of their wiring was in drops: every finger sat on its rail side, so a
+narrow device's drop crossed the height of the widest one, beside its neighbours' drops. The
+block is now folded into two tiers with every finger on the channel edge of its row, COMB, DK and
+the replicas each in one tier, and the two cells' nets off neighbouring tracks. osc2m gives 1.56
+degrees and 0.93% and 3.57% at tt (doc/layout.rst, Whole circuit with the drawn core).
