@@ -88,3 +88,28 @@ row. The trim takes the place of area, so the core keeps its sizes and its lags.
 
 The plan was reviewed once, by a reader who had only the specification and this plan; its five
 findings are DR24 to DR28 in doc/design_review.rst, and this text carries their fixes.
+
+First cut, not taken into the design
+------------------------------------
+
+A first cut of the loop was built and run on the schematic at tt (commits 78139a6 and 9525c1f on
+the branch ``quad``, `signoff sim signoff/yamquad.toml BENCH --corner tt`). It has the sign
+detectors, the XOR, a single-ended pump on 2.3 pF, a ripple filter and the trim of cell A's share
+through its own reference pair, but no chopping and no acquisition phase. It is not in the design,
+because it breaks a met row and does not mend the rows it is for:
+
+- osc2m's nominal quadrature error stays at 0.78 degrees, and 9 of the 20 mismatch samples
+  oscillate, as without the loop. Four settle between 0.41 and 0.94 degrees, one is at 2.59 degrees
+  and still moving when the record ends, and four run clipped (THD 15 to 31%) at 2.1 to 30
+  degrees. The samples that fail do so at the start, which the loop cannot mend.
+- amp5m's supply power rises from 296 to 355 uW against the 320 uW row. Part of it is the loop's
+  own bias, and part the higher ITUNE that the tuning pass asks for once the trim has moved.
+- At 5 MHz the pump settles at a duty of 0.458 and takes about 45% off cell A's share, so the loop
+  holds the phases about 7 degrees from quadrature. The pump's tail is short of V_DS there; this
+  was not confirmed.
+- The cells' reference ratios drift with the current, and the start is sensitive to them: shares
+  7% high gave a start peak of 2.25 uA.
+
+The starts of the failing samples come first (see the output DC and rectifier notes in
+doc/failures.rst, whose fixes came after this cut and were not run with it). A second cut needs a
+power budget taken from elsewhere in the chip, a pump with headroom at 5 MHz, and the chopping.
