@@ -473,8 +473,10 @@ down until the outputs swing only -0.1 to +0.5 uA at 30 to 40 us, so the output 
 zero in the tuning stretch and the bench stops there (waveform of a rerun of the deck that writes
 the outputs at 40 us). On the schematic that corner gave 0.73 uA. This is the start and preset
 problem that signoff/pending already holds for ff_hot (settle, start peak), made worse by the
-drawn core; the quadrature error at ss_cold is 2.86 degrees against 1.84 on the schematic. All
-of these stand in signoff/pending.
+drawn core; the quadrature error at ss_cold is 2.86 degrees against 1.84 on the schematic. The
+same ss_cold deck rerun with ngspice on the extracted core of 260cb90, which has no ballast, gave
+2.03 degrees and 3.01% and 6.64%, so the ballast that balances the halves costs about 0.8 degree
+at ss_cold as at tt. All of these stand in signoff/pending.
 
 Top bench, one-row drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
