@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 COSIM := build/cosim
 
-.PHONY: all setup cosim layout test main signoff crossings matching clean
+.PHONY: all setup cosim layout layout-plot test main signoff crossings matching clean
 
 all: cosim
 
@@ -37,6 +37,10 @@ layout: build/gds/yq_core.gds
 
 build/gds/yq_core.gds: layout/yq_core.py cells/yq_core.spice cells/yq_core_cell.spice
 	$(PYTHON_EXE) layout/yq_core.py
+
+# The picture of the drawn core in doc/plots, drawn by KLayout's own view from the GDS.
+layout-plot: build/gds/yq_core.gds
+	$(PYTHON_EXE) layout/plot.py
 
 # TESTS
 test: setup cosim
