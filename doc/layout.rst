@@ -13,7 +13,8 @@ of devices is one line in a tier's table.
 Floorplan
 ---------
 
-The block is folded into two tiers over the MIM row. From the bottom up it holds:
+The block is folded into two tiers over the MIM row (doc/plots/yq_core_layout.png, drawn by
+``make layout-plot`` from the GDS of commit e992a29). From the bottom up it holds:
 
 - the MIM row, nine slots of 18 um, with line A (m4) below it and line B (m4) above it;
 - the lower tier: VSS tap strip and rail, NMOS row, a channel of 27 m3 tracks at 0.7 um pitch,
