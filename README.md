@@ -13,9 +13,9 @@ controller. The blocks were rebuilt after a review of the first cut (doc/design_
 to DR23): the core's steering acts on the signal only and both halves of its loop are built
 alike, the hold ends in the circuit, the amplitude loop runs in weak inversion, and the outputs are
 parked in standby. The mismatch run predicts a quadrature sigma of 3.8 degrees (doc/matching.rst),
-which area cannot close; a quadrature loop is planned and reviewed (doc/quadrature_loop.rst) but
-not built. The core is drawn, checked and extracted (doc/layout.rst), and the chip's benches now
-simulate its extracted netlist. The behavioural model and the controller's own bench are not
+which area cannot close; a quadrature loop is planned and reviewed, and its first cut was built
+and left out of the design (doc/quadrature_loop.rst). The core is drawn, checked and extracted (doc/layout.rst, doc/plots/yq_core_layout.png), and
+the chip's benches simulate its extracted netlist. The behavioural model and the controller's own bench are not
 built. Everything that is not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
@@ -43,47 +43,43 @@ built. Everything that is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and wire
-loads), with yq_ctrl acting through d_cosim, from `signoff run signoff/yamquad.toml` on a fresh
-clone of commit d3a2c58 (build/signoff/yamquad). The typical corner is tt, 1.8 V and 27 C. The
-three other corners are ss_cold and ss_hot at 1.62 V and ff_hot at 1.98 V. They predate the
-drawn core, whose first figures are in doc/layout.rst. Amplitudes are given as the range of the two phases, and the other rows as the worst
-value at each corner.
+Every figure below comes from `signoff run signoff/yamquad.toml` in the CI run of commit e992a29
+on a fresh clone (build/signoff/yamquad), with yq_ctrl acting through d_cosim. yq_core is
+simulated from its extracted layout (Magic, capacitance only, doc/layout.rst) and every other
+block from its schematic. The typical corner is tt, 1.8 V and 27 C; ss_cold and ss_hot run at
+1.62 V and ff_hot at 1.98 V. Amplitudes are the range of the two phases, and the other rows the
+worst value at each corner.
 
 | Row | Specification | Bench | tt | ss_cold, ss_hot, ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 0.99 uA (I and Q) at 2.00 MHz | | met |
-| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 0.99 uA | 1.32 to 1.33, 1.08 to 1.09, 0.73 to 0.74 uA | met |
-| f_top | at least 5 MHz at 5 uA | top | 8.06 MHz | no figure (clipped, latched), 6.63, 8.19 MHz | missed at ss_cold |
-| power | at most 320 uW at 5 MHz, tt | amp5m | 296 uW | | met |
-| headroom | V_DS margin at least 0 | top | 476 mV | no figure, 372, 438 mV | missed at ss_cold |
-| amp_5m | 0.9 to 1.1 uA | amp5m | 0.97 to 0.98 uA at 4.94 MHz | 1.34 to 1.35, 1.08 to 1.09, 0.81 uA | missed at ss_cold and ff_hot |
-| amp_200k | 0.9 to 1.1 uA | amp200k | 1.05 to 1.06 uA at 200 kHz | 0.68 to 1.03 uA at 419 kHz, 1.19 to 1.20, 0.58 uA | missed at ss_cold, ss_hot and ff_hot |
-| amp_10k | 0.9 to 1.1 uA | amp10k | no figure (record of 13.5 ms, see below) | no figure, no figure, no 10 kHz oscillation | missed |
-| thd | at most 1% | osc2m | 0.47% (I), 1.55% (Q) | 3.52, 1.69, 0.76% | missed at tt, ss_cold and ss_hot |
-| quad_err | at most 2 degrees | osc2m | 0.78 degree | 1.84, 0.96, 0.29 degree | met |
-| quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | 9 of 20 samples oscillate in the tuning stretch, 0.17 to 15.1 degrees | | missed |
-| settle | at most 100 cycles from EN | top | 41.9 cycles | no figure, 80.5, 160 cycles | missed at ss_cold and ff_hot |
-| agc_stability | at most 20% overshoot | agcstep | 23.1% | 96.7, 27.1, 22.7% | missed at every corner |
-| open_loop | printed, AGC_EN low | openloop | 1.60 to 2.23 uA | 1.33 to 1.34, 1.24 to 1.39, 2.41 to 2.57 uA | printed (stretch) |
-| f_top_stretch | 10 MHz (stretch), tt | top | 8.06 MHz | | printed (stretch) |
+| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.02 to 1.03 uA at 1.79 MHz | | met |
+| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.02 to 1.03 uA | 1.05 to 1.06, 0.99 to 1.00, 1.12 to 1.13 uA | met |
+| f_top | at least 5 MHz at 5 uA | top | 6.70 MHz | 6.44, 5.54, 6.71 MHz | met |
+| power | at most 320 uW at 5 MHz, tt | amp5m | 343 uW | | missed |
+| headroom | V_DS margin at least 0 | top | 488 mV | 312, 391, 423 mV | met |
+| settle | at most 100 cycles from EN | top | 89.7 cycles | 61.0, 89.7, 88.6 cycles | met |
+| amp_5m | 0.9 to 1.1 uA | amp5m | 0.98 uA at 4.76 MHz | 1.02 to 1.03, 0.94, 1.09 uA | met |
+| amp_200k | 0.9 to 1.1 uA | amp200k | 1.06 uA at 199 kHz | 1.21 to 1.22, 1.07, 1.04 uA | missed at ss_cold |
+| amp_10k | 0.9 to 1.1 uA | amp10k | 0.87 uA at 11.5 kHz | 1.06, 0.91, 2.79 to 2.99 uA | missed at tt and ff_hot |
+| thd | at most 1% | osc2m | 1.79% (I), 3.42% (Q) | 4.04, 2.94, 2.65% | missed |
+| quad_err | at most 2 degrees | osc2m | 1.47 degrees | 2.30, 1.40, 0.98 degrees | missed at ss_cold |
+| quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | 15 of 20 samples give 0.11 to 12.1 degrees, 5 give no figure | | missed |
+| agc_stability | at most 20% overshoot | agcstep | 13.4% | 12.9, 13.7, 15.0% | met |
+| open_loop | printed, AGC_EN low | openloop | 1.02 uA | 1.06 to 1.07, 0.97, 1.13 to 1.14 uA | printed |
+| f_top_stretch | 10 MHz (stretch), tt | top | 6.70 MHz | | printed (stretch) |
 
-The project's own rows (signoff/yamquad.toml), from the same run: top releases HOLD 14.1 cycles
-after EN at tt (13.0 to 15.1 at the other corners where it runs). The settled output DC is
--0.07 to -0.09 uA at tt in every bench, but -0.15 to -0.32 uA at ss_cold and ss_hot and +0.13 to
-+0.30 uA at ff_hot; the DC follows the supply (doc/benches.rst, Crossings) and the detector reads
-it as amplitude, which spreads the amplitude rows. The largest output from EN is 1.03 to 1.05 uA
-in top and amp5m at tt and 1.45 uA in osc2m, 1.83 uA in amp200k at tt, and 2.6 to 3.5 uA at
-ff_hot, where the preset starts the core too fast (doc/failures.rst). The cells bench gives tau at 0.87 to 1.12 of n V_T C_MIM / I_B over the corners, excess
-phase 13.7 to 17.3 degrees against 20, a low-pass gain of 0.954 at tt against the 0.97 row, and
-halves that differ by -0.15 to -0.17% in gain and -0.05 to 0.09 degree in lag at every corner;
-over 20 samples the cells' tau and gain match have sigmas of 3.71% and 11.4%. agcstep16 gives 22
-to 40% on the up step and up to 132% on the down step. recover restarts within 64 to 95 cycles at
-0.98 to 0.99 uA after EN, ITUNE and IREF are lost and return. The modes bench settles within 64 to 92 cycles at
-0.98 to 1.07 uA after start-up, divide-by-4, the return to divide-by-1 and AGC_EN. amp10k ran with
-a record of 13.5 ms in this run: at tt, ss_cold and ss_hot it tuned to 0.29 to 0.36 uA and then
-ended about 30 minutes after it started without a waveform, and at ff_hot it found no 10 kHz
-oscillation in the tuning stretch. The record is now 12.1 ms, and the CI run prints its figures.
+The project's own rows (signoff/yamquad.toml), from the same run: top releases HOLD 10.9 to
+12.3 cycles after EN. The settled output DC is within 0.03 uA in top, osc2m and amp5m at every
+corner and within 0.09 uA in amp200k, but 0.11 to 1.27 uA in amp10k except at ss_cold. The
+largest output from EN is 1.0 to 1.1 uA at ss_cold in top and amp5m, and 1.6 to 4.2 uA elsewhere,
+because the preset does not follow the halves' gain. agcstep16, on divide-by-16, gives 16 to 346%
+on the up step and 100 to 379% on the down step. The cells bench gives tau at 0.87 to 1.12 of
+n V_T C_MIM / I_B over the corners, excess phase 13.7 to 17.3 degrees against 20, a low-pass gain
+of 0.954 at tt against the 0.97 row, and drawn halves that differ by -0.28 to -0.05% in gain and
+-0.19 to 0.20 degree in lag. recover restarts within 72 to 89 cycles at 1.00 to 1.02 uA after EN,
+ITUNE and IREF are lost and return. MODES
+
+signoff/yq_core.toml signs off the drawn core alone: YQCORE
 
 Only SIGNOFF PASS from `signoff run` signs the design off. The project is at SIGNOFF OPEN, and
 `signoff/pending` lists every row that is not met and every part that is not built, with the
@@ -112,7 +108,8 @@ packages of requirements.txt (NumPy, pytest) and build the controller's Icarus i
     make test    # measurement and controller tests
     make main    # whole circuit at tt, 2 MHz: frequency, amplitude, THD and quadrature
 
-`make signoff` runs `signoff run signoff/yamquad.toml` over every corner, and `.ci/run` does
+`make layout` draws yq_core into build/gds, and `make layout-plot` redraws its picture in
+doc/plots. `make signoff` runs `signoff run` on signoff/yamquad.toml and signoff/yq_core.toml over every corner, and `.ci/run` does
 all of the above from a fresh checkout. The benches are listed with their CPU times in
 doc/benches.rst, the design review in doc/design_review.rst and the failures met while building
 in doc/failures.rst. `make matching` splits the mismatch of the loop's halves by device group, as
