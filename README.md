@@ -77,9 +77,16 @@ on the up step and 100 to 379% on the down step. The cells bench gives tau at 0.
 n V_T C_MIM / I_B over the corners, excess phase 13.7 to 17.3 degrees against 20, a low-pass gain
 of 0.954 at tt against the 0.97 row, and drawn halves that differ by -0.28 to -0.05% in gain and
 -0.19 to 0.20 degree in lag. recover restarts within 72 to 89 cycles at 1.00 to 1.02 uA after EN,
-ITUNE and IREF are lost and return. MODES
+ITUNE and IREF are lost and return.
+The modes bench settles within 89 to 92 cycles at 1.00 to 1.08 uA after start-up, divide-by-4, the
+return to divide-by-1 and AGC_EN. The planted fault uncascoded_copy no longer reaches the benches,
+which simulate the drawn core, and is listed in signoff/pending.
 
-signoff/yq_core.toml signs off the drawn core alone: YQCORE
+signoff/yq_core.toml signs off the drawn core alone, and gave SIGNOFF PASS in the same CI run:
+zero DRC errors in KLayout and Magic, an LVS match, core_f_top met at every corner (extracted,
+lowest at ss_hot), 28845 um2, and the planted layout fault swapped_risers caught by LVS.
+yamquad's own run ended SIGNOFF FAIL there, because the pending list of that commit did not yet
+hold the power row and the broken fault; both are listed now.
 
 Only SIGNOFF PASS from `signoff run` signs the design off. The project is at SIGNOFF OPEN, and
 `signoff/pending` lists every row that is not met and every part that is not built, with the
