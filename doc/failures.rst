@@ -589,3 +589,22 @@ narrow device's drop crossed the height of the widest one, beside its neighbours
 block is now folded into two tiers with every finger on the channel edge of its row, COMB, DK and
 the replicas each in one tier, and the two cells' nets off neighbouring tracks. osc2m gives 1.56
 degrees and 0.93% and 3.57% at tt (doc/layout.rst, Whole circuit with the drawn core).
+
+Power over its row with the drawn core
+--------------------------------------
+
+In the CI run of commit e992a29 amp5m drew 343 uW at tt against the 320 uW row, which the
+schematic met at 296 uW (d3a2c58). The extracted core runs at 6.70 MHz at 5 uA in top at tt,
+against 8.06 MHz on the schematic, so amp5m's tuning pass asks for about 17% more I_B to reach
+5 MHz, and every copy of I_B grows with it. The rectifier's pedestal replica and yq_out's I_N sinks
+add about 6 uA. No fix is made yet: shorter wiring on the loop's nodes, or bias taken out of the
+blocks that do not set the frequency, are the two ways left.
+
+Circuit fault lost when the core was drawn
+------------------------------------------
+
+The planted fault uncascoded_copy patches cells/yq_core.spice. Once yq_core had its layout key,
+every bench simulated the extracted netlist, so the patch no longer reached the cells bench, whose
+runs then gave no half_gain (ngspice could not divide by the missing test current), and signoff
+reported the fault as not caught in the CI run of e992a29. The fault is listed in signoff/pending
+until it is moved to the layout script or to a block that is not drawn.
