@@ -185,14 +185,19 @@ VT_27C = 0.025864
 
 
 def settling_case(tmp_path, envelope, cycles=150, frequency=5e6, enable_at=2e-6, release_at=4e-6,
-                  vds=None):
+                  vds=None, quadrature_envelope=None):
     period = 1 / frequency
     time = time_grid(enable_at + cycles * period, period, seed=3)
     running = np.clip((time - enable_at) / period, 0, None)
     wave = np.where(time > enable_at, envelope(running) * np.sin(2 * np.pi * running), 0.0)
+    if quadrature_envelope is None:
+        quadrature = 0.5 * wave
+    else:
+        quadrature = np.where(time > enable_at,
+                              quadrature_envelope(running) * np.cos(2 * np.pi * running), 0.0)
     enable = np.where(time >= enable_at + 1e-9, 1.8, 0.0)
     hold = np.where(time >= release_at, 0.0, 1.8)
-    columns = {"time": time, "iouti": wave, "ioutq": 0.5 * wave, "en": enable, "hold": hold,
+    columns = {"time": time, "iouti": wave, "ioutq": quadrature, "en": enable, "hold": hold,
                "vt": np.full_like(time, VT_27C)}
     for index, name in enumerate(VDS_NAMES):
         columns[name] = vds(time, index) if vds else np.full_like(time, 0.5 + 0.01 * index)
@@ -205,12 +210,13 @@ def test_top_settle_rising(tmp_path):
     path = settling_case(tmp_path, lambda cycles: 1e-6 * (1 - np.exp(-cycles / tau)))
     figures = measured("top", path)
     assert names(figures) == ["f_mhz", "dc_ua", "dc_ua", "start_peak_ua", "start_peak_ua", "release_cycles",
-                              "settle_cycles", "vds_margin_mv", "vds_margin_start_mv"]
+                              "settle_cycles", "vds_margin_mv", "vds_margin_start_mv", "amp_ua", "amp_ua"]
     assert values(figures, "f_mhz")[0] == pytest.approx(5.0, rel=1e-4)
     assert values(figures, "settle_cycles")[0] == pytest.approx(20.0, abs=0.3)
     # HOLD falls 2 us, ten cycles, after EN
     assert values(figures, "release_cycles")[0] == pytest.approx(10.0, abs=0.01)
     assert values(figures, "start_peak_ua") == pytest.approx([1.0, 0.5], abs=2e-3)
+    assert values(figures, "amp_ua") == pytest.approx([1.0, 0.5], abs=2e-3)
 
 
 def test_top_settle_falling(tmp_path):
@@ -226,6 +232,32 @@ def test_top_not_settled(tmp_path):
     assert code != 0
     assert names(figures) == ["f_mhz", "dc_ua", "dc_ua", "start_peak_ua", "start_peak_ua", "release_cycles"]
     assert "not within" in stderr
+
+
+def test_top_quadrature_not_settled(tmp_path):
+    # I settles, Q still grows at the end of the record, so no amplitude is given
+    tau = 20 / math.log(50)
+    path = settling_case(tmp_path, lambda cycles: 1e-6 * (1 - np.exp(-cycles / tau)),
+                         quadrature_envelope=lambda cycles: 1e-8 * (1 + cycles))
+    code, figures, stderr = run("top", path)
+    assert code != 0
+    assert "amp_ua" not in names(figures)
+    assert "ioutq: amplitude not within" in stderr
+
+
+def test_top_stopped_core(tmp_path):
+    # a core that stops after its start leaves a DC level and no cycles
+    path = settling_case(tmp_path, lambda cycles: 1e-6 * np.exp(-cycles / 5),
+                         quadrature_envelope=lambda cycles: 1e-6 * np.exp(-cycles / 5))
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        for column in ("iouti", "ioutq"):
+            index = header.index(column)
+            row[index] = f"{float(row[index]) + (-1.15e-6 if column == 'iouti' else -0.84e-6): .8e}"
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    assert_fails("top", path, "no oscillation")
 
 
 def test_top_needs_enable_edge(tmp_path):

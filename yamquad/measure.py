@@ -358,6 +358,14 @@ def measure(kind, waves, vdd=None):
         figures.append(("vds_margin_mv", vds_margin_mv(waves, settled)))
         figures.append(("vds_margin_start_mv", vds_margin_mv(waves, released[0])))
 
+        # The settled amplitude of each phase: a core that stops or never settles gives none.
+        try:
+            settled_time(quadrature, enable)
+        except SignalError as error:
+            return figures, error
+        for phase in (cycles, quadrature):
+            figures.append(("amp_ua", phase.final_amplitude() * 1e6))
+
     elif kind in ("osc2m", "amp"):
         enable = last_enable_edge(time, waves, vdd)
         in_phase = Cycles(time, waves.column("iouti"), "iouti")
