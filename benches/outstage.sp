@@ -12,16 +12,19 @@ Ibq VDD IBXQ {ib}
 Ini VDD INI {in}
 Inq VDD INQ {in}
 Inr VDD INR {in}
+Isi VDD ISI {ib/16}
+Isq VDD ISQ {ib/16}
 
 * INPUTS
 * The core's class-A copies I_B + m I_B sin, in quadrature and free of distortion, so every
-* harmonic at the pins is the stages' own.
-Ixa VDD XA dc {ib} sin({ib} {m*ib} {f} 0 0 0)
-Ixb VDD XB dc {ib} sin({ib} {m*ib} {f} 0 0 90)
+* harmonic at the pins is the stages' own. Each starts from I_B, Q a quarter period after I, so
+* the operating point holds I_B on both and the stages' DC loops start with no trim.
+Ixa VDD XA dc {ib} sin({ib} {m*ib} {f} 1u 0 0)
+Ixb VDD XB dc {ib} sin({ib} {m*ib} {f} {1u + 0.25/f} 0 0)
 
 * STAGES
-Xouti VDD 0 XA IBXI INI IOUTI RPI RMI ON HOLD yq_out
-Xoutq VDD 0 XB IBXQ INQ IOUTQ RPQ RMQ ON HOLD yq_out
+Xouti VDD 0 XA IBXI INI ISI IOUTI RPI RMI ON HOLD yq_out
+Xoutq VDD 0 XB IBXQ INQ ISQ IOUTQ RPQ RMQ ON HOLD yq_out
 Xrect VDD 0 RPI RMI RPQ RMQ INR IDET ON yq_rect
 * IDET into the amplitude loop's input diode, held at its settled voltage
 Vdet IDET 0 0.5
@@ -37,7 +40,7 @@ Rlq LQ MID 20k
 set num_threads=1
 save i(Vli) i(Vlq)
 * The largest time step is a five-hundredth of the period, and the last 8 of 12 cycles are read.
-tran 1n 6u 0 1n
+tran 1n 7u 0 1n
 let iouti = i(Vli)
 let ioutq = i(Vlq)
 set wr_singlescale

@@ -1,10 +1,11 @@
-.subckt yq_out VDD VSS XIN IBX INN IOUT RP RM ON HOLD
+.subckt yq_out VDD VSS XIN IBX INN IS IOUT RP RM ON HOLD
 
 * REFERENCE GATE
-* Both pairs take VREF on one side, so its value cancels, but S1 and S2 follow it and with them
-* the drain voltage of every pair device. XRP's current runs from 1.2 to 2.7 uA over the supply,
-* so VREF sits on two weak-inversion diodes and moves 75 mV from 1.62 to 1.98 V. On one
-* strong-inversion diode it moved 200 mV, and the output DC with it.
+* Both pairs take VREF on one side (the output pair through the DC loop's VS), so its value
+* cancels, but S1 and S2 follow it and with them the drain voltage of every pair device. XRP's
+* current runs from 1.2 to 2.7 uA over the supply, so VREF sits on two weak-inversion diodes and
+* moves 75 mV from 1.62 to 1.98 V. On one strong-inversion diode it moved 200 mV, and the output
+* DC with it.
 XRP VREF OFFI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ 1.2 to 2.7 uA while a range is selected
 XRN VREF VREF VRM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.90 as=2.90 pd=20.58 ps=20.58  $ low V_T keeps S2 low enough for XQO at 1.62 V
 XRM VRM VRM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
@@ -16,6 +17,11 @@ XFA S1 XSH VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 p
 * S1 rises to 0.45 V at 5 nA, so XFA is driven through a follower that keeps XIN a V_GS higher.
 XFF VDD XIN XSH VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ low V_T leaves the core's output copy in saturation at ss_cold and 1.62 V
 XFT XSH VRM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ follower sink, half the VREF current
+* XCB holds XSH on XIN when XIN falls faster than XFT can pull XSH down. Without it, at X below
+* half of IBX, the follower cut off on every fall of XIN and the loop relaxed at about 25 MHz: S1
+* rose to VREF, IBX slewed to VDD and the output fell to zero, so a clipped core read as a small
+* one. The follower keeps its V_GS in operation, so the capacitor carries no signal.
+XCB XIN XSH sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                            $ 0.15 pF
 XQB IBX IBX S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * While X is still below I_B at a start, S1 has no sink and IBX would rise to VDD, which turns
 * the output sink around. The clamp lets I_B into XIN instead; in operation IBX and XIN differ
@@ -36,10 +42,30 @@ XLS FG VRM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 * overshooting, S2 pulled down and XQO spiking to 28 uA. 1 pF damped it too far (0.91% at 2 MHz).
 XCI INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                             $ 0.5 pF
 XKF FG OFFI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XQO PO VREF S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XQO PO VS S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58          $ gate trimmed by the DC loop
 XQS1 PS IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ I_N sink, takes the DC out of IOUT
 XQS2 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XQS3 Y IBX S2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* DC LOOP
+* The rectifier reads a DC of RP - RM as amplitude, and device mismatch puts the core's DC point
+* up to half of I_B off IBX. The OTA nulls the mean of RP - RM on VS, so the stage divides by the
+* core's own DC point. RP + RM is 2 I_N, so the pair nulls the arithmetic mean, not a log mean.
+XDD IS IS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ I_B / 16
+XDT TS IS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ slow tail, I_B / 64
+XDF TF IS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58           $ fast tail, 3 I_B / 16
+XDS TS HOLD TF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ acquires within the hold
+XDP VS RP TS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ RP above RM pulls VS down
+XDM DM RM TS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL1 DM DM VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL2 VS DM VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C_S sits between VS and VREF, so VS follows VREF out of standby and over the supply and holds
+* only the trim. Its bottom plate is on VREF, the lower impedance. In standby the switch parks
+* the trim at zero.
+XDC1 VS VREF sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4                                           $ 7.5 pF in three units
+XDC2 VS VREF sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+XDC3 VS VREF sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+XDK VS OFFI VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT MIRRORS
 * l=1: the push copy's drain follows the pin and the supply, not its diode, and a quarter of the
