@@ -43,8 +43,8 @@ XFMI VSS NMI VCI VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XLPI NPI NMI VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLMI NMI NPI VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTI VCI PT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ tail INR, slews VCI at 9 MHz
-XOI1 IDET VCI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38   $ 1.1 max(RP, RM), sets the amplitude against IR
-XOI2 IDET VCI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38
+XOI1 IDET VCI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58   $ 9/8 max(RP, RM), sets the amplitude against IR
+XOI2 IDET VCI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * Q PHASE
 XDPQ1 RPQ RPQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,8 +59,8 @@ XCPQ1 NPQ RPQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XCPQ2 NPQ RPQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCMQ1 NMQ RMQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCMQ2 NMQ RMQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPQ NMR RPQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRMQ NMR RMQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPQ NPR RPQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRMQ NPR RMQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XWPQ NPQ VCQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XWMQ NMQ VCQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFPQ VSS NPQ VCQ VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,24 +68,28 @@ XFMQ VSS NMQ VCQ VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XLPQ NPQ NMQ VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLMQ NMQ NPQ VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTQ VCQ PT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XOQ1 IDET VCQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38
-XOQ2 IDET VCQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38
+XOQ1 IDET VCQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
+XOQ2 IDET VCQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * PEDESTAL REPLICA
-* A copy of either max circuit with (RP + RM) / 2 of I on one side and of Q on the other, so it
-* carries the pedestal of both with their errors and none of the signal. The winning drain sits
+* A copy of either max circuit whose two drains are joined and take (RP + RM) / 2 of I and of Q,
+* so it carries the mean pedestal of both phases with their errors and none of the signal. Joined
+* drains give the mean of the two phases' sums, not the larger: with separate halves a Q sum 15%
+* under the I sum (mismatch, or a clipped core whose sums swing) took 2.2 times the larger off
+* IDET, and a clipped sample read 1.08 IR and stayed clipped. The joined clamps stay off and load
+* NPR as in the max circuits. The winning drain sits
 * two PMOS gate voltages below VDD, from 0.15 V at ss_cold to 1.2 V at ff_hot, while IDET sits
 * near 0.5 V. With the mean taken off by plain copies on IDET, the drain difference left a
 * pedestal error of -0.36 uA at ss_cold and +0.41 uA at ff_hot.
 XWPR NPR VCR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWMR NMR VCR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWMR NPR VCR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFPR VSS NPR VCR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFMR VSS NMR VCR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLPR NPR NMR VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLMR NMR NPR VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFMR VSS NPR VCR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLPR NPR NPR VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLMR NPR NPR VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTR VCR PT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XOR1 DR VCR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38
-XOR2 DR VCR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38
+XOR1 DR VCR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
+XOR2 DR VCR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
 XNR DR DR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNP1 IDET DR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ one pedestal a phase
 XNP2 IDET DR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -108,5 +112,5 @@ XKNPQ NPQ ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XKNMQ NMQ ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKCR VCR ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKNPR NPR ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKNMR NMR ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKNMR NPR ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
