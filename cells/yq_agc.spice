@@ -10,14 +10,16 @@ XDX IDUMP IDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 
 * TAIL MIRRORS
 * IT arrives as I_B/4 and is split in units of I_B/32, so every rate below follows the tuning.
+* The tails that move VK and VKR are sized for the core's steering tail of 0.8 I_B, which gives
+* dk/dVK = 0.2 / (n V_T) at balance in weak inversion; a change of that tail scales all of them alike.
 XTD IT IT VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ eight units of w=2
-XTI TIS IT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ integrator tail, 3 I_B/64
+XTI TIS IT VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.65 as=0.65 pd=5.08 ps=5.08     $ integrator tail, 9 I_B/256
 XTS TI RUN TIS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The proportional tail runs through the hold, since the preset follows VKR. A tail switched at the
 * release kicked VKR by 30 mV.
-XTP TP IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ proportional tail, I_B/32
-XTF PF IT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ fixed part of the VKR current, 3 I_B/64
-XTC TC IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ clamp tail, twice the integrator tail
+XTP TP IT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ proportional tail, 3 I_B/128
+XTF PF IT VSS VSS sky130_fd_pr__nfet_01v8 w=3.25 l=4 ad=0.94 as=0.94 pd=7.08 ps=7.08     $ fixed part of the VKR current, 13 I_B/256
+XTC TC IT VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.31 as=1.31 pd=9.58 ps=9.58       $ clamp tail, twice the integrator tail
 XTT TM IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ hold timer, I_B/16
 XTU TU IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ preset timer, I_B/16
 
@@ -39,8 +41,8 @@ XCA6 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * FAST ATTACK
 * A core that starts clipped reads as 1.5 to 2.5 times the reference, and the integrator alone
-* would unwind C_AGC for hundreds of cycles. Above about 1.35 IR this path sinks another I_B/8
-* from VK, which also clips a start overshoot.
+* would unwind C_AGC for hundreds of cycles. Above about 1.35 IR this path sinks another
+* 3 I_B/32 from VK, which also clips a start overshoot.
 * It stays off at the loop's operating point and in a 10% reference step.
 XAD ATN IDET VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ IDET / 8
 XAR ATR IR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ 1.2 IR / 8
@@ -48,15 +50,16 @@ XAP1 ATR ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 XAP2 ATN ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAI1 ATK ATN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XAI2 ATK ATN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XAT AS IT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ I_B/8
+XAT AS IT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58          $ 3 I_B/32
 XAS1 AS2 ATK AS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAS2 VK RUN AS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PROPORTIONAL PATH
 * The detector side of this pair raises VKR, which lowers the core's gain at once. VKR sits on
 * two stacked weak-inversion diodes, which keep the gain at 2 n V_T per unit of ln I and lift
-* VKR far enough above the steering pair's V_GS for its tail. With the fixed part at 1.5 times
-* the pair's tail, VKR moves by about n V_T / 4 per unit of ln A.
+* VKR far enough above the steering pair's V_GS for its tail. The stack carries I_B/16 at the
+* operating point, of which the pair's half-tail is 3 I_B/256, so VKR moves by about 0.19 n V_T
+* per unit of ln A.
 XP1 VDD IR TP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP2 PD IDET TP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP3 PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -88,9 +91,9 @@ XLG4 LEG LEG_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * PRESET
 * While the core is held, a symmetric OTA with a 4:3 input pair holds VK at n V_T ln 4/3, about
-* 12 mV, above VKR. The running core settles about 11 mV below VKR, so the preset starts it about
-* 23 mV above its operating point, a loop gain k g of about 1.08. The pair stays in weak inversion
-* and its 3-sigma offset of about 4 mV moves k g by about 0.014. Its tail is IR from the
+* 12 mV, above VKR; where that puts the start against the running core at each corner is in
+* doc/amplitude_loop.rst, Preset. The pair stays in weak inversion and its 3-sigma offset of about
+* 4 mV moves k by about 0.018. Its tail is IR from the
 * reference and its output mirrors give 8, so it settles C_AGC with about 0.25 us and slews it at
 * about 0.5 V/us on every range. With mirrors of 4 it trailed a moving VKR by 20 mV at a 5 MHz
 * release.

@@ -19,11 +19,14 @@ XQO1b COMB VR SO VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58
 XQF2 SO DK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ forces XQO2 to carry I_K
 
 * GAIN STEERING
-XPK DPK PB VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=1 ad=3.02 as=3.02 pd=21.4 ps=21.4  $ fixed 1.3 I_B
-XPKC DK VCP DPK VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98 ps=10.98
-XSR DK VKR ST VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ takes back (0.3 I_B)(1 - tanh)
+* k = 1 + 0.4 tanh(dV / 2 n V_T) spans about 0.65 to 1.4 at tt. A tail of 0.6 I_B (0.77 to 1.30)
+* left a mismatch sample clipped at 2 MHz with the pair fully steered. A larger tail raises
+* dk/dVK, so the fixed kicks on VKR at the release cost more k and weak samples start late.
+XPK DPK PB VDD VDD sky130_fd_pr__pfet_01v8 w=11.2 l=1 ad=3.25 as=3.25 pd=22.98 ps=22.98  $ fixed 1.4 I_B
+XPKC DK VCP DPK VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78
+XSR DK VKR ST VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ takes back (0.4 I_B)(1 - tanh)
 XSK VDD VK ST VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XST ST NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.2 ps=10.2       $ tail 0.6 I_B
+XST ST NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38   $ tail 0.8 I_B
 XQS DK QN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=7.0 ps=7.0       $ quench, 0.4 I_B off k while held
 
 * REPLICA
@@ -42,11 +45,11 @@ XRO2 DKR VCR SOR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58
 XRO1a CR VR SOR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRO1b CR VR SOR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRF2 SOR DKR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRPK DRPK PB VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=1 ad=3.02 as=3.02 pd=21.4 ps=21.4
-XRPKC DKR VCP DRPK VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98 ps=10.98
+XRPK DRPK PB VDD VDD sky130_fd_pr__pfet_01v8 w=11.2 l=1 ad=3.25 as=3.25 pd=22.98 ps=22.98
+XRPKC DKR VCP DRPK VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78
 XRSR DKR VKR STR VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XRSK VDD VK STR VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRST STR NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
+XRST STR NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XRQS DKR QN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=7.0 ps=7.0
 
 * Two cascoded units of XPX in parallel take it, so CR sits at the DC voltage of COMB.
