@@ -7,21 +7,27 @@ diodes in weak inversion (XDD, XDR), so the voltage between them is n V_T ln(IDE
 integrating OTA (XI1, XI2) drives VK on C_AGC, and a proportional pair (XP1, XP2) lifts VKR
 through a stack of two diodes in weak inversion (XKD, XKS). Both pairs are nfet_01v8_lvt, which
 keeps their tails in saturation under the detector at ss_cold and 1.62 V. The core's steering
-pair compares VK with VKR. Every tail and every diode current of the loop except the detector's
-is a copy of I_B, so the loop's corners sit at fixed fractions of the oscillation frequency on
+pair compares VK with VKR. Its tail is 0.8 I_B against a fixed 1.4 I_B, so
+k = 1 + 0.4 tanh((VK - VKR) / 2 n V_T) spans about 0.6 to 1.4 (0.65 to 1.40 in a DC sweep of the
+pair alone at 2.4 uA and tt, a scratch deck, with 4.4 per volt at balance). Every tail and every
+diode current of the loop except the detector's is a copy of I_B, so the loop's corners sit at fixed fractions of the oscillation frequency on
 every range.
 
 Detector
 --------
 
 Each phase's rectifier is a class-A max circuit of RP = I_N + i and RM = I_N - i, whose output
-copies give 1.1 max(RP, RM) into IDET. A replica max circuit fed with (RP + RM) / 2 of I on one
-side and of Q on the other carries the pedestal of both phases with the same drain voltages and
-none of the signal, and a mirror takes it off IDET. The winning drain of a max circuit sits two
+copies give 9/8 max(RP, RM) into IDET. A replica max circuit whose two drains are joined takes
+(RP + RM) / 2 of I and of Q, so it carries the mean pedestal of both phases with the same drain
+voltages and none of the signal, and a mirror takes it off IDET. With the drains apart the replica
+took the larger of the two phases' sums, and a phase whose sum ran low read under its amplitude
+(Design failures, Clipped sample held by the larger pedestal). The winning drain of a max circuit sits two
 PMOS gate voltages below VDD, so a pedestal taken off by plain copies moved with the supply
-(Design failures, Rectifier pedestal following the supply). yq_rect alone, with ideal inputs at
-5 MHz on both phases and IDET held at 0.53 V (a scratch deck, schematic, the cells of commit
-112bf02), gives:
+(Design failures, Rectifier pedestal following the supply). A DC on either phase reads as
+amplitude, so the output DC loop in each yq_out holds the mean of RP - RM at zero
+(doc/output_dc_loop.rst). yq_rect alone, with ideal inputs at
+5 MHz on both phases, I_N of 2 uA and IDET held at 0.53 V (a scratch deck, schematic, the rectifier
+of commit a331248), gives:
 
 .. list-table::
    :header-rows: 1
@@ -35,25 +41,25 @@ PMOS gate voltages below VDD, so a pedestal taken off by plain copies moved with
    * - 0.01
      - 0.08
      - 0.10
-     - 0.06
+     - 0.07
      - 0.05
    * - 0.5
-     - 0.62
-     - 0.54
-     - 0.57
-     - 0.68
+     - 0.63
+     - 0.55
+     - 0.58
+     - 0.69
    * - 1.0
-     - 1.28
-     - 1.13
-     - 1.21
-     - 1.38
+     - 1.31
+     - 1.15
+     - 1.24
+     - 1.41
    * - 1.4
-     - 1.81
-     - 1.60
-     - 1.72
-     - 1.93
+     - 1.85
+     - 1.64
+     - 1.77
+     - 1.99
 
-IDET is given in uA. The ideal, 1.1 times (2/pi) A for each of the two phases, is 1.40 uA at
+IDET is given in uA. The ideal, 9/8 times (2/pi) A for each of the two phases, is 1.43 uA at
 A = 1 uA. The gain still spreads by about 10% over the corners, because the output copies drain
 into IDET while the max circuit's own devices drain at the supply-dependent node.
 
@@ -66,11 +72,11 @@ We use the envelope model of the architecture and small-signal figures of the tr
   K = 1 a change of VK - VKR gives d(ln A)/dt = omega0 g k_v (VK - VKR), where
   k_v = dk/d(VK - VKR) and omega0 is 2 pi f.
 - Detector. One unit of ln A moves the XDD gate by I_D/g_m of XDD, close to n V_T.
-- Integrator. XI1 and XI2, with a tail of 3 I_B/64, turn that voltage into a current on C_AGC
+- Integrator. XI1 and XI2, with a tail of 9 I_B/256, turn that voltage into a current on C_AGC
   (24 pF), which gives the integral gain and, against the proportional gain, the zero.
-- Proportional path. XP2's share of I_B/32 is mirrored into the VKR stack, whose resistance
-  is the sum of 1/g_m of XKD and XKS. A fixed part of 3 I_B/64 keeps the pair's output near
-  its middle, so VKR moves by about n V_T / 4 per unit of ln A.
+- Proportional path. XP2's share of 3 I_B/128 is mirrored into the VKR stack, whose resistance
+  is the sum of 1/g_m of XKD and XKS. A fixed part of 13 I_B/256 keeps the pair's output near
+  its middle, so VKR moves by about 0.19 n V_T per unit of ln A.
 - Ripple pole. The VKR stack against the capacitance on VKR (XCR, the follower's XB1 and the
   core's steering gates) filters the 4f ripple of IDET.
 
@@ -106,12 +112,12 @@ limit is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XD
      - 0.60
      - 0.60
    * - XI1, XI2
-     - integrator pair, 3 I_B/128 a side
+     - integrator pair, 9 I_B/512 a side
      - 24 / 1
      - 0.68
      - 0.72
    * - XP1, XP2
-     - proportional pair, I_B/64 a side
+     - proportional pair, 3 I_B/256 a side
      - 24 / 1
      - 0.68
      - 0.72
@@ -126,7 +132,7 @@ limit is 1/n, about 0.71. The first cut had 0.24 for XKD and 0.40 for XDD and XD
      - 0.60
      - 0.65
    * - XSR (core)
-     - steering pair, 0.3 I_B
+     - steering pair, 0.4 I_B
      - 8 / 1
      - 0.62
      - 0.69
@@ -224,8 +230,12 @@ ripple pole.
      - f/4.7
      - 67.6
 
-The integrator's tail is now 3 I_B/64, raised to shorten the start, which moves the zero up 1.5
+The integrator's tail was then raised to 3 I_B/64 to shorten the start, which moves the zero up 1.5
 times, to about f/140, an estimate scaled from the table, since the AC runs were not repeated.
+The steering tail has since grown from 0.6 to 0.8 I_B, which raises k_v by 4/3 (3.1 to 4.4 per
+volt in the DC sweep at 2.4 uA), and every tail that moves VK or VKR is 3/4 of what it was, so
+the loop's gains in k, and with them the table's fractions of f, are meant to stay as they were;
+the AC runs were not repeated for this either.
 The crossover and the margin hold their fractions of f on both ranges and every corner, because
 every gain is a ratio of currents in weak inversion. The zero
 is read where the integral and proportional parts are equal, on a grid of 20 points a decade. The first
@@ -335,32 +345,33 @@ release).
 Preset
 ------
 
-The loop gain of the two cells is (k g)^2, so the preset is set as a loop gain near 1.08. The
+The loop gain of the two cells is (k g)^2, and the plan sets the preset as a loop gain near 1.08;
+the fixed step gives more at tt and ff_hot. The
 follower's input pair is four units against three in weak inversion, which holds VK at
 n V_T ln 4/3, about 12 mV, above VKR. The halves' gain at k = 1 follows the supply: a copy of the
 cells bench that prints the halves' gains (`--at vdd=1.62,1.8,1.98`, commit 112bf02, schematic)
 gives 1.008, 1.056 and 1.100 at tt, 0.990 at ss_cold and 1.62 V and 1.116 at ff_hot and 1.98 V.
-The running core settles with VK at +9.2 mV from VKR at ss_cold, -10.9 mV at tt and -29.5 mV at
-ff_hot (top at commit 112bf02 and, for tt, a copy of the worktree with the same yq_out and
-yq_rect, schematic). The fixed preset therefore starts the core about 3, 23 and 42 mV above its
-operating point, a loop gain near 1.01 at ss_cold, 1.08 at tt and 1.15 at ff_hot with k_v at 2.5
-per volt. At ss_cold the core first grows only as the integrator winds VK up, and at ff_hot it
-overshoots. A preset that follows the halves' gain needs a core whose halves' gain does not
+The running core settles with VK at +1.9 mV from VKR at ss_cold, -15.1 mV at tt and -32.7 mV at
+ff_hot (top at commit d3ddc3c, the steering tail of 0.8 I_B, drawn core, mean of the last 3 us). The
+fixed preset therefore starts the core about 10, 27 and 45 mV above its operating point, a loop
+gain near 1.09 at ss_cold, 1.25 at tt and 1.45 at ff_hot with k_v at 4.4 per volt (linear in VK, so
+the last is high). At tt and ff_hot the start
+overshoots (signoff/pending, top_start_peak). A preset that follows the halves' gain needs a core whose halves' gain does not
 follow the supply, or a replica of a half. Both were measured in scratch copies and neither is
 built (Design failures, Preset that does not follow the halves' gain over the corners).
 
 The follower's offset was estimated by hand from the kit's mismatch coefficients for the 5:2
 pair (about 3.4 mV um for nfet_01v8, and 5 mV um taken for pfet_01v8_lvt): 1.4 mV sigma, of
-which 0.5 mV from the input pair. Three sigma, about 4 mV, moves k g by about 0.014. No Monte
+which 0.5 mV from the input pair. Three sigma, about 4 mV, moves k by about 0.018. No Monte
 Carlo run was made, and the 4:3 pair (64 and 48 um2) was not estimated again.
 
 Fast attack and clamp
 ---------------------
 
 A core that starts clipped, or a preset well above what the core needs, leaves the loop far from
-its operating point, and the integrator alone moves VK at 3 I_B/64 on 24 pF. A current comparator
-(IDET/8 against 1.2 IR/8, about 1.35 IR with its mirror errors) switches a further I_B/8 onto VK
-while the detector reads above that level, so VK falls five times faster. It is off while the
+its operating point, and the integrator alone moves VK at 9 I_B/256 on 24 pF. A current comparator
+(IDET/8 against 1.2 IR/8, about 1.35 IR with its mirror errors) switches a further 3 I_B/32 onto
+VK while the detector reads above that level, so VK falls up to 3.7 times faster. It is off while the
 core is held, at the loop's operating point and in the agcstep reference steps (10%).
 
 The upper clamp takes twice the integrator's current off VK above VCLH, which sits on a replica

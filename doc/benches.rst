@@ -39,7 +39,7 @@ schematic.
    * - top
      - 5 uA on divide-by-1, EN at 6 us once the controller's synchronizers have filled, 49 us
      - f_mhz, settle_cycles, release_cycles, dc_ua, start_peak_ua, vds_margin_mv,
-       vds_margin_start_mv
+       vds_margin_start_mv, amp_ua (each phase once settled)
      - 3 min 56 s
    * - osc2m
      - tuned to 2 MHz on divide-by-1, 130 us
@@ -76,7 +76,7 @@ schematic.
      - 1.3 s a run
    * - outstage
      - both output stages and the rectifier alone, from ideal class-A inputs at 2 MHz
-       (I_B = 1.1 uA, I_N = 2 uA, m = 0.5 at every corner), 6 us
+       (I_B = 1.1 uA, I_N = 2 uA, m = 0.5 at every corner) that start from I_B after 1 us, 7 us
      - amp_ua, thd_pct, h2_pct to h5_pct
      - 7 s a run
    * - modes
@@ -176,3 +176,7 @@ below VKR, HOLD released through 1 kOhm with a 5 ns edge at 2 us, and XA and XB 
 through 1 kOhm. It prints f_mhz over four cycles of XA from the second rising crossing after the
 release, with the DC and peak of XA. A run at tt takes 19 s, extraction included. With the drawn core,
 top takes 7 min 40 s at tt (commit 3230a07, one core) in place of the schematic's time above.
+
+top also runs at the 20 mismatch samples of tt for the row top_mismatch_amp. With eight runs at
+once on eight cores, each took 9 to 11 minutes (commit 6d8087e, drawn core), about 25 minutes of
+wall time for the 20 in CI.

@@ -127,6 +127,11 @@ DR24 to DR28 come from a reading of the quadrature-loop plan (doc/quadrature_loo
 reader who had only the specification and that plan and worked its cases by hand, with no
 simulation. The plan now carries their fixes; the loop is not built.
 
+DR29 is a fault found in the mismatch runs of the whole circuit. DR30 to DR33 come from a reading
+of the output DC loop's plan (doc/output_dc_loop.rst) by one reader who had the specification,
+the plan and the netlists that it changes, worked its cases by hand and checked some in small
+decks of the stage's parts, not of the whole circuit. The built loop carries their fixes.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -241,12 +246,10 @@ simulation. The plan now carries their fixes; the loop is not built.
      - The preset took k = 1.05 against g = 0.960, a loop gain of 1.008, so a kicked core grew
        1.05 times a cycle; a preset 0.6 mV low would decay.
      - moderate
-     - The preset is set as a loop gain. The core now settles about 11 mV below VKR at tt, and a
-       4:3 follower holds VK about 12 mV above it, a loop gain k g near 1.08 at the release with a
-       3-sigma offset of about 4 mV (0.014 in k g). The 5:2 follower (34 mV) with the present
-       core started at k g near 1.19 and clipped at 4.1 uA in top at tt. The halves' gain at k = 1
-       runs from 0.99 (ss_cold) to 1.12 (ff_hot) in the cells bench, so the preset's loop gain
-       spreads over corners from about 1.03 to 1.16; the _start_peak rows judge it at each.
+     - The preset is set as a loop gain. A 4:3 follower holds VK about 12 mV above VKR, with a
+       3-sigma offset of about 4 mV (0.018 in k). With the steering tail of 0.8 I_B the core
+       settles 15 mV below VKR at tt, so the release starts it at a loop gain near 1.25 (1.09 at
+       ss_cold, 1.45 at ff_hot), which the _start_peak rows judge at each corner (pending).
      - settle row; the _start_peak rows at every corner
    * - DR23
      - THD reached 1.65% on Q against 1.09% on I at tt and 7.25% at ff_hot, and harmonics move
@@ -300,3 +303,36 @@ simulation. The plan now carries their fixes; the loop is not built.
      - The delay is budgeted in degrees, with a low-impedance current preamplifier and the
        chopping of DR24; at least 2.7 I_B is carried in the power budget.
      - plan only; pending quad_servo
+   * - DR29
+     - Mismatch moves the core's DC point up to I_B/2, which the rectifier reads as amplitude:
+       10 of 20 top samples stopped.
+     - serious
+     - Output DC loop in each yq_out; XCB; joined pedestal replica; steering range 0.65 to 1.4.
+     - top_mismatch_amp; osc2m samples
+   * - DR30
+     - The plan's PMOS-input sense OTA left its VS-side device 0.04 to 0.20 V at 5 uA, because
+       VREF sits at 0.93 to 1.03 V, and reversed it at 10 kHz, so the loop settled with up to
+       2 uA of DC.
+     - serious
+     - A low-threshold NMOS pair under a PMOS mirror. Both pair devices keep at least 0.41 V at
+       tt, ss_cold and ff_hot, at 5 uA and 7.5 nA (doc/output_dc_loop.rst, Runs).
+     - outstage at every corner; top_mismatch_amp
+   * - DR31
+     - C_S to VSS, parked on VREF, which standby holds at VSS: VREF would wake in 3 to 11 us
+       against a hold of about 2 us at 5 MHz, and a grounded C_S lets the supply move the gain.
+     - serious
+     - C_S sits between VS and VREF, with the park switch across it.
+     - settle at every corner
+   * - DR32
+     - Parking at every hold discards the trim, and the slow loop (24 cycles) leaves the start
+       with the untrimmed DC, read as up to 2 uA of IDET.
+     - serious
+     - The trim is parked only while no range is selected, and a fast tail of 3 I_B/16 acquires
+       the held core's DC within the hold (about 1.8 cycles).
+     - settle; function at ss_cold; top_mismatch_amp
+   * - DR33
+     - The plan left the OTA's pin assignment open, and a wrong one latches; it also gave the trim
+       range with the wrong sign.
+     - minor
+     - RP drives the pair device on VS. VS - VREF is n V_T ln(IBX / mean X), +25 to -19 mV.
+     - every bench (a wrong sign latches the stage)

@@ -17,8 +17,8 @@ Gain steering with the wrong sign
 ---------------------------------
 
 The steering pair first took its current from the wrong side, so a rising VK lowered k and the
-amplitude loop had positive feedback. The pair now takes (0.3 I_B)(1 - tanh) back from a fixed
-1.3 I_B on the DK node, so VK above VKR raises k.
+amplitude loop had positive feedback. The pair now takes (0.4 I_B)(1 - tanh) back from a fixed
+1.4 I_B on the DK node, so VK above VKR raises k.
 
 Output stage out of headroom
 ----------------------------
@@ -189,14 +189,147 @@ of saturation, part of the start-up that the settle row lists.
 Mismatch samples that stop after the start
 ------------------------------------------
 
-In the CI run of commit 5a8a65d, 7 of the 20 mismatch samples of osc2m at tt gave no oscillation
-in the 40 us tuning stretch. Sample 4, rerun to 40 us, bursts after the HOLD release, stops within
-about 4 us, and then sits at a DC output of 0.45 uA while VK moves by 2 mV in 20 us: the
-rectifier reads the shifted DC point as amplitude, so the amplitude loop does not raise the gain
-(pending key detector_dc). The first seven samples all started with the earlier wrapper and
-steps, so whether a marginal sample starts depends on details of the run, not on a margin of the
-circuit. No fix is made yet; the start kick and the detector's DC reading are the causes to work
-on.
+In the CI run of commit 5a8a65d, 7 of the 20 mismatch samples of osc2m at tt gave no oscillation in
+the 40 us tuning stretch, and at e992a29 5 of 20. top over the same 20 samples at tt (`signoff sim
+signoff/yamquad.toml top --corner tt --samples 20`, commit c0e2740, extracted core) oscillated and
+settled in 10. Of the other ten, three stopped after a start that overshot and sat at a DC output
+for the rest of the run, one crawled back, five squegged (the core died, VK crept up for some
+20 us, the core restarted with VK well above its unity point, overshot and died again), and one
+latched in a clipped relaxation.
+
+Operating points of the whole circuit with VK forced against VKR, at the same seeds (a scratch
+deck with the bench's instance order, so that the draws match; the dead sample's DC and IDET
+matched its transient), showed the cause. Mismatch puts the core's DC point at 0.51 to 1.67 of
+IBX, the output stage carries that as up to 1.4 uA of DC, and the rectifier reads |DC| as
+amplitude. In the stopped samples the dead core's DC alone read as the reference or more, so the
+amplitude loop settled with the core dead. In the squegging ones it read lower but slowed the
+integrator while the core was silent. The same sample decks with a behavioural integrator that
+nulled the DC of RP - RM settled in nine of the ten.
+
+The tenth was yq_out's input loop, next note. Each yq_out now carries the output DC loop
+(doc/output_dc_loop.rst), and the row top_mismatch_amp runs top over the 20 samples at tt. At
+commit 6d8087e every sample oscillated and settled, in 59 to 151 cycles, but osc2m latched
+clipped at ss_cold (the notes after the next).
+
+Output stage input loop relaxing at low X
+-----------------------------------------
+
+Sample 13 of the run above latched: X_A sat at 0.47 of IBX, and during the hold the current into
+yq_out's XIN relaxed at about 30 MHz while the core's own nodes stayed still. After the release
+the core clipped in a relaxation at 5.6 MHz while IDET read about IR, so the amplitude loop held
+it there. The stage alone (a scratch deck, ideal X and IBX at 5 uA, tt, schematic) relaxed for X
+at 0.47 of IBX and below and was stable at 0.7 and above: XIN fell faster than XFT could pull XSH
+down, the follower XFF cut off, S1 rose to VREF, IBX slewed to VDD and the output fell to zero.
+0.3 pF from XIN to VSS stopped it down to X of 0.2 IBX but slowed the loop with X and raised the
+stage's THD at 2 MHz from 0.49% to 1.20% (outstage, tt); a four times wider XFT stopped it at four
+times the follower's current. 0.15 pF from XIN to XSH (XCB) holds XSH on XIN when the follower
+lets go, carries no signal while it follows, and holds the stage stable for X from 0.1 IBX at
+5 uA and 0.3 uA at tt, ss_cold, ss_hot and ff_hot (scratch deck), with the stage's THD unchanged
+(0.48% at tt).
+
+Fast tail acquiring the held core's DC
+--------------------------------------
+
+The output DC loop of commit 6d8087e had a fast tail of 3 I_B/16 that ran while HOLD was high, to
+acquire the trim within the hold. In the CI run of 8f075bf osc2m at ss_cold latched in a clipped
+oscillation at 1.76 and 2.17 uA, with 20 to 28% THD, 16.8 degrees of quadrature error and 0.34 uA
+of DC, and amp5m at ff_hot rose to 1.10 to 1.11 uA. The held core's DC point is not the running
+one's: at ss_cold the trim that the fast tail acquired differed from the running trim by 8 to
+9 mV, so the stage's gain at the release was about 15% low, the amplitude loop wound VK up while
+the output grew, and the start overshot into a clipped oscillation that held. Scratch copies of
+osc2m at ss_cold (schematic blocks, extracted core): XQO's gate back on VREF still latched;
+without XCB it settled; without the fast tail it settled at 1.06 uA with 1.61% and 4.12% THD and
+2.34 degrees.
+
+The fast tail was then taken out (commit a331248). The CI run of 47d7764 showed why it is needed:
+every start then ran on the untrimmed DC, top at ss_cold latched clipped at 0.71 and 2.18 uA
+with 0.38 uA of DC, VK winding up and a headroom of -181 mV, top at ss_hot settled only in 164
+cycles after 13 us at +2.6 and -1.0 uA, and agcstep at ss_cold gave no step. The fast tail is
+back. With the rectifier of the next note osc2m at ss_cold settles with it (`signoff sim
+signoff/yamquad.toml top osc2m amp5m --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, commit
+0d8e3d0, extracted core): 0.99 uA, 1.48% and 3.84% THD, 2.19 degrees, at most 1.28 uA from EN,
+and top settles in 91.2, 64.3, 92.3 and 87.7 cycles at tt, ss_cold, ss_hot and ff_hot.
+
+Clipped sample held by the larger pedestal
+------------------------------------------
+
+While the fast tail was out, top over the 20 samples at tt (`signoff sim signoff/yamquad.toml
+top --corner tt --samples 20`, the worktree of 246981c less the fast tail, extracted core)
+settled in 19 samples, in 56 to 285 cycles. Sample 20 overshot at the start to 4 uA and stayed in a clipped
+oscillation at 2.10 and 2.24 uA, with VK 73 mV below VKR and drifting down by 8 mV in 40 us. The
+amplitude loop saw IDET at only 1.08 IR, under the fast attack's 1.35 IR. With the rectifier's
+branch currents written out (a copy of that sample's deck), the max circuits' copies gave 3.45 uA
+(I) and 3.11 uA (Q) and the pedestal replica 5.02 uA. The replica was a max circuit with
+(RP + RM) / 2 of I on one side and of Q on the other, so it took 2.2 times the larger of the two
+sums off IDET. In this sample the Q sum ran at 3.26 uA against 3.83 for I, and clipping swung
+both sums by about 0.45 uA, so the replica took about 1.1 uA more than the two phases' own
+pedestals: IDET read 1.53 uA where the two phases' rectified means give about 2.65 uA.
+
+The replica's two drains are now joined, so it carries the mean of the two sums, the pedestal of
+both phases; at equal sums it is the same circuit as before. The output copies of all three max
+circuits go from 1.1 to 9/8 of the max (w=4.5), which pulls the amplitude down about 2%; with
+the fast tail the amplitude at ff_hot had reached 1.11 uA. At commit a331248, without the fast
+tail, top over the 20 samples at tt settled in every sample, in 71 to 287 cycles; at 0d8e3d0,
+with it, see doc/output_dc_loop.rst, Runs.
+
+Sample 20 clipped at 2 MHz beyond the steering range
+----------------------------------------------------
+
+osc2m over the same 20 samples at tt (`signoff sim signoff/yamquad.toml osc2m --corner tt
+--samples 20`, commit a331248, extracted core) oscillates in every sample, but sample 20 stays in
+a clipped oscillation at 1.82 and 1.92 uA with 10.4 and 12.9% THD after both starts, while the
+other 19 give 0.57 to 1.57 uA. A copy of its deck with VK, VKR and the rectifier's inputs
+written out shows IDET at about 2.1 uA, well over IR, and the fast attack pulling VK down at
+about 6 mV/us from 12 to 36 us, to 160 mV under VKR, with the output still clipped. In top the
+same sample settles only with VK about 150 mV under VKR. Its halves carry so much more gain than
+the nominal ones that the fully steered pair does not bring the loop gain below one at 2 MHz.
+The halves' gain spread comes from loop devices of 6 um2 against the 250 um2 that the matching
+budget needs (signoff/pending, cell_gain_match). yq_core comes before the output stages in the
+netlist, so its draws do not move with them: at commit 0d8e3d0 the same run gives 0.32 to 18.8
+degrees over the 20, the other 19 give 0.50 to 1.50 uA, and sample 20 again stays clipped, at
+1.51 and 2.30 uA with 10.1 and 11.7% THD. The steering range is now wider (next note).
+
+Steering range for the gain spread
+----------------------------------
+
+With a tail of 0.6 I_B against a fixed 1.3 I_B the steering pair spans k of 0.77 to 1.30 (a DC
+sweep of the pair at 2.4 uA and tt, 3.1 per volt at balance). Two wider ranges were run, each
+with every tail that moves VK or VKR scaled by the inverse of the rise in k_v, so that the
+amplitude loop's gains in k stay put. Changing the core's sizes reorders its extracted netlist,
+so each run draws a new set of 20 chips and a sample number does not name the same chip across
+these runs.
+
+- Tail I_B against 1.5 I_B (k 0.54 to 1.50, 5.5 per volt) with a 5:4 preset pair. top at tt
+  settled in 31 cycles with a start peak of 1.05 uA, and at ff_hot in 81 cycles. At ss_cold the
+  core decayed after the release, grew 8 us later, overshot to 2.3 uA and stayed clipped, with
+  0.38 uA of DC and VK still rising at the end of the run (settle 174 cycles, headroom -181 mV).
+  osc2m over 20 samples at tt: 5 samples gave no oscillation in the tuning stretch and one
+  relaxed at 0.23 MHz. In copies of two of their decks with VK, VKR, IDET and IR written out,
+  IDET stayed up to 60 mV under IR, so the loop raised VK, but at about 1 mV/us from a release
+  where the kick on VKR had left VK 16 to 22 mV under VKR; one sample started 110 us after the
+  release with VK 45 mV over VKR. The same kick costs 1.75 times more k at this k_v, and XCQ
+  sized to null it (2.3, 2.5 and 2.7 um in a copy of one deck) left VK 1 mV under VKR 3 us
+  after the release and that sample still silent.
+- Tail 0.8 I_B against 1.4 I_B (k 0.65 to 1.40, 4.4 per volt), 4:3 preset pair as before. This
+  is built (commit d3ddc3c, drawn core). osc2m over the 20 samples at tt (`signoff sim
+  signoff/yamquad.toml osc2m --corner tt --samples 20`): every sample oscillates and settles, at
+  0.57 to 1.36 uA, with 0.90 to 14.9 degrees. Sample 20 of this draw starts at 3.7 uA and
+  settles with Q flattened at -0.55 uA, 10.5 and 12.1% THD; sample 7 settles at 1.31 and
+  1.33 uA with a kink in Q near -0.2 uA and 9.6% THD. top at tt, ss_cold and ff_hot
+  (`--samples 0`) settles in 86, 58 and 85 cycles with start peaks of 1.96, 1.09 and 2.92 uA.
+  top over the 20 samples at tt was stopped after the nominal run and samples 1 to 7: each
+  settles, in 65 to 129 cycles, at 0.63 to 1.29 uA, with start peaks up to 3.37 uA. The CI run
+  of commit 464f714 ran the whole row (next note).
+
+Sample 12 of top squegs
+-----------------------
+
+In the CI run of commit 464f714, top over the 20 samples at tt (row top_mismatch_amp) gives a
+settled amplitude in 19 samples (0.63 to 1.29 uA, 65 to 186 cycles). Sample 12 squegs: after a start at 2.4 uA the core
+dies out, grows again about 9 us later to 1.5 to 1.8 uA and dies again, to the end of the run.
+Its outputs carry 0.12 to 0.18 uA of DC between the bursts, and VK swings between 27 and 9 mV
+under VKR, about 0.08 in k at 4.4 per volt. No cause is found yet and no fix is made; the row is
+in signoff/pending.
 
 Narrower forcing device for headroom
 ------------------------------------
@@ -546,8 +679,9 @@ A replica max circuit now takes the pedestal off. It is fed with (RP + RM) / 2 o
 of Q on the other, in which the signal cancels, so it carries the pedestal with the same errors. The
 output copies are 1.1 times the max, which sets the amplitude against IR. The same deck gives an
 offset under 0.08 uA and IDET at A = 1 uA of 1.28 uA at tt, 1.13 at ss_cold, 1.21 at ss_hot and
-1.38 at ff_hot. The remaining spread of the gain, about 10%, comes from the same drain. Tried and
-not kept: four times the width in the max devices and the followers (ss_cold unchanged), output
+1.38 at ff_hot. The remaining spread of the gain, about 10%, comes from the same drain. (The
+copies are now 9/8 of the max and the replica's drains are joined: Clipped sample held by the
+larger pedestal.) Tried and not kept: four times the width in the max devices and the followers (ss_cold unchanged), output
 mirrors at l=4 (VCI starved at ss_hot), and a replica at half scale with w=1 copies, whose narrow
 devices left -0.42 uA of offset. The replica costs 4 uA, and the I_N sinks of yq_out 2 uA.
 

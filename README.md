@@ -5,7 +5,9 @@ log-domain first-order all-pass cells of nfet_01v8 in weak inversion, one non-in
 inverting, are closed in a loop that oscillates where each cell shifts by 90 degrees. A tuning
 current sets the cells' bias I_B and so the frequency, f = I_B / (2 pi C n V_T), from 10 kHz to
 5 MHz over four ranges. An amplitude loop holds the gain of the loop at one, and a translinear
-output stage divides each phase by I_B so that the output peak follows IREF and not the tuning.
+output stage divides each phase by the core's DC point so that the output peak follows IREF and
+not the tuning. A DC loop in each output stage finds that DC point, so that the outputs and the
+rectifier carry no DC from the core's mismatch (doc/output_dc_loop.rst).
 A small controller sequences the range mirrors and the hold of the amplitude loop.
 
 Every block is transistor level, and the whole circuit runs at all four corners with its
@@ -22,7 +24,7 @@ built. Everything that is not met or not built is listed in `signoff/pending`.
 
 ```
  ITUNE -> yq_bias --IB, divide by 1/4/16/64--> yq_core --XA, XB (I_B + i)--> yq_out (x2) --> IOUTI, IOUTQ
-          |   IBX (I_B) -----------------------------------------------------^   i I_N / I_B
+          |   IBX (I_B), I_B/16 -----------------------------------------------^   i I_N / mean X
  IREF --> |   I_N = 2 IREF, IR, IT = I_B / 4                                 |
           +--> yq_agc <-- IDET <-- yq_rect <-- copies of I_N +/- i ----------+
                OTA, PI, clamp, preset --VK, VKR--> yq_core (gain steering)
@@ -32,10 +34,10 @@ built. Everything that is not met or not built is listed in `signoff/pending`.
 
 | Block | File | Content |
 |---|---|---|
-| yq_bias | cells/yq_bias.spice | tuning mirror of 64 units in groups of 1, 4, 16, 64 behind switches; copies of I_B, IR, IT, and of I_N while a range is selected |
+| yq_bias | cells/yq_bias.spice | tuning mirror of 64 units in groups of 1, 4, 16, 64 behind switches; copies of I_B, IR, IT, I_B/16 for the output DC loops, and of I_N while a range is selected |
 | yq_core | cells/yq_core.spice | two cells closed in a loop, the cross mirrors and the start kick |
 | yq_core_cell | cells/yq_core_cell.spice | one log-domain all-pass cell with its MIM state capacitor and gain steering |
-| yq_out | cells/yq_out.spice | translinear normalizer and output mirrors, one for each phase |
+| yq_out | cells/yq_out.spice | translinear normalizer, output mirrors and output DC loop, one for each phase |
 | yq_rect | cells/yq_rect.spice | full-wave current rectifier of both phases |
 | yq_agc | cells/yq_agc.spice | log detector, integrator OTA on C_AGC, proportional path, preset, clamp |
 | yamquad | cells/yamquad.spice | top level, wiring only |
@@ -43,52 +45,61 @@ built. Everything that is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/yamquad.toml` in the CI run of commit e992a29
-on a fresh clone (build/signoff/yamquad), with yq_ctrl acting through d_cosim. yq_core is
-simulated from its extracted layout (Magic, capacitance only, doc/layout.rst) and every other
-block from its schematic. The typical corner is tt, 1.8 V and 27 C; ss_cold and ss_hot run at
-1.62 V and ff_hot at 1.98 V. Amplitudes are the range of the two phases, and the other rows the
-worst value at each corner.
+Every figure below comes from `signoff run signoff/yamquad.toml` in the CI run of commit 464f714
+on a fresh clone (build/signoff/yamquad), with yq_ctrl acting through d_cosim, read from its run
+folders while it was still running. amp10k, agcstep at tt and ff_hot, the cells bench,
+modes, recover and yq_core's own run had not finished; where a row
+needs them the figure of the CI run of commit e992a29 (steering range 0.77 to 1.30) is given and
+named. yq_core is simulated from its extracted layout (Magic, capacitance only, doc/layout.rst) and
+every other block from its schematic. The typical corner is tt, 1.8 V and 27 C; ss_cold and ss_hot
+run at 1.62 V and ff_hot at 1.98 V. Amplitudes are the range of the two phases, and the other rows
+the worst value at each corner.
 
 | Row | Specification | Bench | tt | ss_cold, ss_hot, ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.02 to 1.03 uA at 1.79 MHz | | met |
-| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.02 to 1.03 uA | 1.05 to 1.06, 0.99 to 1.00, 1.12 to 1.13 uA | met |
-| f_top | at least 5 MHz at 5 uA | top | 6.70 MHz | 6.44, 5.54, 6.71 MHz | met |
-| power | at most 320 uW at 5 MHz, tt | amp5m | 343 uW | | missed |
-| headroom | V_DS margin at least 0 | top | 488 mV | 312, 391, 423 mV | met |
-| settle | at most 100 cycles from EN | top | 89.7 cycles | 61.0, 89.7, 88.6 cycles | met |
-| amp_5m | 0.9 to 1.1 uA | amp5m | 0.98 uA at 4.76 MHz | 1.02 to 1.03, 0.94, 1.09 uA | met |
-| amp_200k | 0.9 to 1.1 uA | amp200k | 1.06 uA at 199 kHz | 1.21 to 1.22, 1.07, 1.04 uA | missed at ss_cold |
-| amp_10k | 0.9 to 1.1 uA | amp10k | 0.87 uA at 11.5 kHz | 1.06, 0.91, 2.79 to 2.99 uA | missed at tt and ff_hot |
-| thd | at most 1% | osc2m | 1.79% (I), 3.42% (Q) | 4.04, 2.94, 2.65% | missed |
-| quad_err | at most 2 degrees | osc2m | 1.47 degrees | 2.30, 1.40, 0.98 degrees | missed at ss_cold |
-| quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | 15 of 20 samples give 0.11 to 12.1 degrees, 5 give no figure | | missed |
-| agc_stability | at most 20% overshoot | agcstep | 13.4% | 12.9, 13.7, 15.0% | met |
-| open_loop | printed, AGC_EN low | openloop | 1.02 uA | 1.06 to 1.07, 0.97, 1.13 to 1.14 uA | printed |
-| f_top_stretch | 10 MHz (stretch), tt | top | 6.70 MHz | | printed (stretch) |
+| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.00 uA at 1.79 MHz | | met |
+| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.00 uA | 0.99 to 1.00, 0.97, 1.08 uA | met |
+| f_top | at least 5 MHz at 5 uA | top | 6.69 MHz | 6.43, 5.53, 6.71 MHz | met |
+| power | at most 320 uW at 5 MHz, tt | amp5m | 350 uW | | missed |
+| headroom | V_DS margin at least 0 | top | 488 mV | 311, 392, 425 mV | met |
+| settle | at most 100 cycles from EN | top | 86.2 cycles | 58.2, 86.0, 84.6 cycles | met |
+| amp_5m | 0.9 to 1.1 uA | amp5m | 0.97 to 0.98 uA at 4.77 MHz | 1.01 to 1.02, 0.94 to 0.95, 1.08 to 1.09 uA | met |
+| amp_200k | 0.9 to 1.1 uA | amp200k | 1.06 to 1.07 uA at 200 kHz | 1.06 to 1.08, 1.05, 1.04 uA | met |
+| amp_10k | 0.9 to 1.1 uA | amp10k | not finished; e992a29: 0.87 uA at 11.5 kHz | e992a29: 1.06, 0.91, 2.79 to 2.99 uA | missed at tt and ff_hot (e992a29) |
+| thd | at most 1% | osc2m | 1.50% (I), 3.28% (Q) | 3.84, 2.81, 2.64% | missed |
+| quad_err | at most 2 degrees | osc2m | 1.47 degrees | 2.21, 1.40, 1.03 degrees | missed at ss_cold |
+| quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | all 20 samples oscillate and settle, at 0.57 to 1.36 uA, and give 0.90 to 14.9 degrees | | missed |
+| agc_stability | at most 20% overshoot | agcstep | not finished; e992a29: 13.4% | 14.3, 16.2% (ss_cold, ss_hot); ff_hot not finished, e992a29: 15.0% | met where run |
+| open_loop | printed, AGC_EN low | openloop | 1.00 uA | 0.99 to 1.00, 0.96, 1.09 to 1.10 uA | printed |
+| f_top_stretch | 10 MHz (stretch), tt | top | 6.69 MHz | | printed (stretch) |
 
-The project's own rows (signoff/yamquad.toml), from the same run: top releases HOLD 10.9 to
-12.3 cycles after EN. The settled output DC is within 0.03 uA in top, osc2m and amp5m at every
-corner and within 0.09 uA in amp200k, but 0.11 to 1.27 uA in amp10k except at ss_cold. The
-largest output from EN is 1.0 to 1.1 uA at ss_cold in top and amp5m, and 1.6 to 4.2 uA elsewhere,
-because the preset does not follow the halves' gain. agcstep16, on divide-by-16, gives 16 to 346%
-on the up step and 100 to 379% on the down step. The cells bench gives tau at 0.87 to 1.12 of
-n V_T C_MIM / I_B over the corners, excess phase 13.7 to 17.3 degrees against 20, a low-pass gain
-of 0.954 at tt against the 0.97 row, and drawn halves that differ by -0.28 to -0.05% in gain and
--0.19 to 0.20 degree in lag. recover restarts within 72 to 89 cycles at 1.00 to 1.02 uA after EN,
-ITUNE and IREF are lost and return.
-The modes bench settles within 89 to 92 cycles at 1.00 to 1.08 uA after start-up, divide-by-4, the
-return to divide-by-1 and AGC_EN. The planted fault uncascoded_copy no longer reaches the benches,
-which simulate the drawn core, and is listed in signoff/pending.
+The project's own rows (signoff/yamquad.toml), from the same run as far as it had gone: top
+releases HOLD 11.2 to 12.6 cycles after EN. The settled output DC is within 0.06 uA in top, osc2m,
+amp5m and amp200k at every corner. The largest output from EN is 1.03 to 1.27 uA at ss_cold in
+top, osc2m, amp5m and amp200k, and 1.52 to 2.92 uA at the other corners, because the preset does
+not follow the halves' gain. In top over the 20 mismatch samples at tt (top_mismatch_amp,
+missed), 19 samples each settle, in 65 to 186 cycles, at 0.63 to 1.29 uA, and sample 12
+squegs with no settled amplitude (doc/failures.rst).
+agcstep16, on divide-by-16, gives 17 to 22% on the up step and 17 to 177% on the down step. From
+the CI run of e992a29: the cells bench gives tau at 0.87 to 1.12 of n V_T C_MIM / I_B over the
+corners, excess phase 13.7 to 17.3 degrees against 20, a low-pass gain of 0.954 at tt against the
+0.97 row, and drawn halves that differ by -0.28 to -0.05% in gain and -0.19 to 0.20 degree in
+lag; recover restarts within 72 to 89 cycles at 1.00 to 1.02 uA after EN, ITUNE and IREF are lost
+and return; the modes bench settles within 89 to 92 cycles at 1.00 to 1.08 uA after start-up,
+divide-by-4, the return to divide-by-1 and AGC_EN. The planted fault uncascoded_copy no longer
+reaches the benches, which simulate the drawn core, and is listed in signoff/pending.
 
-signoff/yq_core.toml signs off the drawn core alone, and gave SIGNOFF PASS in the same CI run:
-zero DRC errors in KLayout and Magic, an LVS match, core_f_top met at every corner (extracted,
-lowest at ss_hot), 28845 um2, and the planted layout fault swapped_risers caught by LVS.
-yamquad's own run ended SIGNOFF FAIL there, because the pending list of that commit did not yet
-hold the power row and the broken fault; both are listed now.
+signoff/yq_core.toml signs off the drawn core alone. Its run in the CI run of 464f714 had not
+started when this was written; in the CI run of e992a29 it gave SIGNOFF PASS: zero DRC errors in
+KLayout and Magic, an LVS match, core_f_top met at every corner (extracted, lowest at ss_hot),
+28845 um2, and the planted layout fault swapped_risers caught by LVS.
 
-Only SIGNOFF PASS from `signoff run` signs the design off. The project is at SIGNOFF OPEN, and
+yamquad's run in the CI run of 464f714 ends SIGNOFF FAIL: amp_200k is now met at every corner,
+and signoff fails a pending row under which nothing fails, and top_mismatch_amp, missed at sample
+12, was not yet pending. The later commits take the first row out of signoff/pending and put the
+second in; they have not been through CI.
+
+Only SIGNOFF PASS from `signoff run` signs the design off, and the design is not signed off.
 `signoff/pending` lists every row that is not met and every part that is not built, with the
 best figure so far.
 
