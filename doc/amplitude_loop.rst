@@ -27,7 +27,7 @@ PMOS gate voltages below VDD, so a pedestal taken off by plain copies moved with
 amplitude, so the output DC loop in each yq_out holds the mean of RP - RM at zero
 (doc/output_dc_loop.rst). yq_rect alone, with ideal inputs at
 5 MHz on both phases, I_N of 2 uA and IDET held at 0.53 V (a scratch deck, schematic, the rectifier
-of commit a331248), gives:
+as built in commit 681a5ce), gives:
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +352,7 @@ n V_T ln 4/3, about 12 mV, above VKR. The halves' gain at k = 1 follows the supp
 cells bench that prints the halves' gains (`--at vdd=1.62,1.8,1.98`, commit 112bf02, schematic)
 gives 1.008, 1.056 and 1.100 at tt, 0.990 at ss_cold and 1.62 V and 1.116 at ff_hot and 1.98 V.
 The running core settles with VK at +1.9 mV from VKR at ss_cold, -15.1 mV at tt and -32.7 mV at
-ff_hot (top at commit d3ddc3c, the steering tail of 0.8 I_B, drawn core, mean of the last 3 us). The
+ff_hot (top on the circuit of commit 24f7b3c, the steering tail of 0.8 I_B, drawn core, mean of the last 3 us). The
 fixed preset therefore starts the core about 10, 27 and 45 mV above its operating point, a loop
 gain near 1.09 at ss_cold, 1.25 at tt and 1.45 at ff_hot with k_v at 4.4 per volt (linear in VK, so
 the last is high). At tt and ff_hot the start

@@ -178,5 +178,5 @@ release, with the DC and peak of XA. A run at tt takes 19 s, extraction included
 top takes 7 min 40 s at tt (commit 3230a07, one core) in place of the schematic's time above.
 
 top also runs at the 20 mismatch samples of tt for the row top_mismatch_amp. With eight runs at
-once on eight cores, each took 9 to 11 minutes (commit 6d8087e, drawn core), about 25 minutes of
+once on eight cores, each took 9 to 11 minutes (the output DC loop's first cut with Sparse, drawn core), about 25 minutes of
 wall time for the 20 in CI.

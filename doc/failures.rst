@@ -189,6 +189,11 @@ of saturation, part of the start-up that the settle row lists.
 Mismatch samples that stop after the start
 ------------------------------------------
 
+The commits that the notes on this fault name after c0e2740 (6d8087e, 47d7764, 8f075bf, a331248,
+246981c, 0d8e3d0, d3ddc3c and 464f714) belong to a line of work that reached main in fewer
+commits, 100a699 to 0bd6c16; each note says which circuit its runs had. The circuit of d3ddc3c
+and 464f714 is that of 24f7b3c.
+
 In the CI run of commit 5a8a65d, 7 of the 20 mismatch samples of osc2m at tt gave no oscillation in
 the 40 us tuning stretch, and at e992a29 5 of 20. top over the same 20 samples at tt (`signoff sim
 signoff/yamquad.toml top --corner tt --samples 20`, commit c0e2740, extracted core) oscillated and

@@ -239,7 +239,7 @@ hold 46% of the lag variance, cell B's 19% and yq_core's own 35%. Cell A is the 
 cell (its output pair moves the lag 0.64 degrees per 1% against 0.45 in cell B).
 
 The steering tails have since grown from 4.8/2 to 6.4/2 and the gain sources from 10.4/1 to
-11.2/1. ``make matching`` at commit d3ddc3c (schematic, tt) gives 20.3% and 7.40 degrees at k = 1
+11.2/1. ``make matching`` on the circuit of commit 24f7b3c (schematic, tt) gives 20.3% and 7.40 degrees at k = 1
 and 20.4% and 7.67 degrees (3.83 degrees of quadrature) at the settled k; the steering group's
 share of the lag variance goes from 0.7% to 1.3%. The table above is not retyped.
 

@@ -14,6 +14,12 @@ DC point in place of IBX. RP + RM is 2 I_N, so any odd transfer of the pair has 
 where the mean of RP - RM is zero, and the loop nulls the arithmetic mean, not a log mean. The
 amplitude loop sees the trim as a gain change inside its own loop.
 
+Commit 6d8087e had this loop and yq_out as they are now, with the rectifier before its replica's
+drains were joined; 0d8e3d0 had this loop, yq_out and yq_rect as they are now (commit 681a5ce)
+with the narrower steering range of c0e2740. These commits, and a331248 and 47d7764 below (the
+loop without its fast tail), are not in main's history (Design failures, Mismatch samples that
+stop after the start).
+
 Why
 ---
 
