@@ -29,8 +29,8 @@ Rlq LQ MID 20k
 
 .control
 set num_threads=1
-* The largest time step is about a hundredth of the 120 ns period.
-tran 1n 100u 0 1n
+* The largest time step is a fiftieth of the 150 ns period.
+tran 3n 100u 0 3n
 let iouti = i(Vli)
 let ioutq = i(Vlq)
 let en = v(EN)

@@ -37,9 +37,9 @@ save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 * amplitude settles. HOLD is released near 1.05 ms at tt. The controller image runs once a process, so the run stops, takes the
 * new ITUNE and goes on.
 stop when time = 2000u
-* The largest time step is a hundredth of the 100 us period, though the clock edges set it in
-* practice.
-tran 1u 12.1m 0 1u
+* The largest time step is a fifth of the 1 us clock period, so that every clock crossing falls
+* between two time points (a five-hundredth of the 100 us period).
+tran 0.2u 12.1m 0 0.2u
 * A failed measure leaves the zero in place, and the run ends there.
 let tfirst = 0
 let tlast = 0

@@ -37,8 +37,8 @@ save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 * The tuning runs with the loop on, because the open loop may die or clip. The controller image
 * runs once a process, so the run stops, takes the new ITUNE, drops AGC_EN and goes on.
 stop when time = 40u
-* The largest time step is a hundredth of the 500 ns period.
-tran 5n 108u 0 5n
+* The largest time step is a fiftieth of the 500 ns period.
+tran 10n 108u 0 10n
 * A failed measure leaves the zero in place, and the run ends there.
 let tfirst = 0
 let tlast = 0

@@ -36,8 +36,8 @@ save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 * f follows I_B, so the first 40 us at the first guess scale ITUNE to 2 MHz. The controller image
 * runs once a process, so the run stops, takes the new ITUNE and goes on, and EN restarts the chip.
 stop when time = 40u
-* The largest time step is a hundredth of the 500 ns period.
-tran 5n 130u 0 5n
+* The largest time step is a fiftieth of the 500 ns period.
+tran 10n 130u 0 10n
 * A failed measure leaves the zero in place, and the run ends there.
 let tfirst = 0
 let tlast = 0

@@ -33,8 +33,8 @@ Rlq LQ MID 20k
 .control
 set num_threads=1
 save i(Vli) i(Vlq) v(EVENT) v(xchip.xcore.vk) v(xchip.xcore.vkr)
-* The largest time step is a hundredth of the 500 ns period.
-tran 5n 263u 0 5n
+* The largest time step is a fiftieth of the 500 ns period.
+tran 10n 263u 0 10n
 
 * AMPLITUDE CONTROL
 * VK and its distance from VKR over the run after the first hold, for a runaway or a stuck loop.

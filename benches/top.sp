@@ -35,8 +35,8 @@ save v(xchip.xcore.vk) v(xchip.xcore.vkr)
 save v(xchip.xcore.xcore.dra) v(xchip.xcore.xcore.xa_sy) v(xchip.xcore.xcore.vca) v(xchip.xcore.xcore.xa_dk)
 save v(xchip.xcore.xcore.xa_so) v(xchip.xcore.xcore.comba) v(xchip.xcore.xcore.drb) v(xchip.xcore.xcore.xb_sy)
 save v(xchip.xcore.xcore.vcb) v(xchip.xcore.xcore.xb_dk) v(xchip.xcore.xcore.xb_so) v(xchip.xcore.xcore.combb)
-* The largest time step is about a hundredth of the 120 ns period.
-tran 1n 49u 0 1n
+* The largest time step is a fiftieth of the 150 ns period.
+tran 3n 49u 0 3n
 
 * HEADROOM
 * Drain-source voltages of the translinear devices of both cells. The measure takes the least of

@@ -5,12 +5,16 @@
 .include build/cosim/yq_ctrl_cosim.inc
 
 * BENCH CLOCK
-* CLK at 1 MHz with 50 ns edges and RST_N released at 1 us, both through 1 kOhm. Each corner of
-* a pulse is a breakpoint, after which ngspice restarts from a tenth of its last step: 5 ns edges
-* cost about 30 time points a clock period, and a 10 kHz run of 12 ms took over 30 minutes. The
-* edges cross VDD/2 at 0.2525 us and 0.7525 us, where the 5 ns edges crossed it.
+* CLK at 1 MHz, a sine from 0 to VDD through 1 kOhm, crossing VDD/2 rising at 0.2525 us and
+* falling at 0.7525 us, 5.7 V/us at the crossing. RST_N is released at 1 us. A pulse source puts
+* a breakpoint at each of its corners, after which ngspice restarts from a tenth of its last
+* step: the pulse clock with 50 ns edges cost about 30 time points a clock period, most of a
+* 10 kHz run. A sine has no corners, so each deck's largest step sets its time points, and no
+* deck steps at more than a fifth of the clock period. With the pulse clock, osc2m at tt
+* also lost the ITUNE that its tuning stretch set: V(ITUNE) was back at its first value after
+* the resume, and the chip ran at 1.79 MHz in place of 2; with the sine it runs at 1.96 MHz.
 .subckt yamquad_clock CLK RST_N
-Vclk CLK_SRC 0 pulse(0 {vdd} 0.2275u 50n 50n 0.45u 1u)
+Vclk CLK_SRC 0 sin({vdd/2} {vdd/2} 1meg 0 0 -90.9)
 Rclk CLK_SRC CLK 1k
 Vrst RST_SRC 0 pwl(0 0 1u 0 1.005u {vdd})
 Rrst RST_SRC RST_N 1k

@@ -330,11 +330,29 @@ Sample 12 of top squegs
 -----------------------
 
 In the CI run of commit 464f714, top over the 20 samples at tt (row top_mismatch_amp) gives a
-settled amplitude in 19 samples (0.63 to 1.29 uA, 65 to 186 cycles). Sample 12 squegs: after a start at 2.4 uA the core
-dies out, grows again about 9 us later to 1.5 to 1.8 uA and dies again, to the end of the run.
-Its outputs carry 0.12 to 0.18 uA of DC between the bursts, and VK swings between 27 and 9 mV
-under VKR, about 0.08 in k at 4.4 per volt. No cause is found yet and no fix is made; the row is
-in signoff/pending.
+settled amplitude in 19 samples (0.63 to 1.29 uA, 65 to 186 cycles). Sample 12 squegs: after its
+start the core dies out, grows again about 9 us later to 1.4 to 1.7 uA and dies again, to the end
+of the run, and its outputs carry about 0.2 and 0.12 uA of DC between the bursts.
+
+A copy of its deck (seed 12, the circuit of commit 24f7b3c, KLU) with IDET, IR, the attack's
+switch and both output DC loops' trims written out shows the cycle, read in 1 us windows:
+
+- The chip's unity point lies near 15 mV under VKR, as the nominal chip's does. Each burst grows
+  while the integrator is still lifting VK, and peaks with VK about 10 mV under VKR.
+- The peak reads above 1.35 IR, so the fast attack (3 I_B/32 on 24 pF, about 20 mV/us at 5 uA)
+  runs for 0.3 to 1 us and takes VK to about 30 mV under VKR, 15 mV under the unity point.
+- With the core silent the detector still reads about 0.4 IR: V(IDET) sits 31 to 34 mV under
+  V(IR). The integrator's pair is then far from full swing and lifts VK at only 2.7 mV/us, so
+  the core decays for about 5 us, down to 0.01 uA, before VK is back at its unity point.
+- The next burst grows from 0.01 uA, which takes some 3 us more, and VK passes its unity point
+  by about 5 mV before the detector sees it: the start overshoots and the attack fires again.
+
+Each output DC loop holds its trim (VS 8 and 13 mV under VREF) through the cycle, so the silent
+reading is the rectifier's own error, its copies against its pedestal replica and the loops'
+offsets, which this run does not separate. The cycle needs both the attack's dip under the unity
+point and the slow lift. A weaker or proportional attack, and a rectifier whose silent reading
+stays near zero, are the candidates; each moves every start, and none is built yet. The row is in
+signoff/pending.
 
 Narrower forcing device for headroom
 ------------------------------------
