@@ -765,3 +765,44 @@ every bench simulated the extracted netlist, so the patch no longer reached the 
 runs then gave no half_gain (ngspice could not divide by the missing test current), and signoff
 reported the fault as not caught in the CI run of e992a29. The fault is listed in signoff/pending
 until it is moved to the layout script or to a block that is not drawn.
+
+CI over its two hours
+---------------------
+
+CI must end within 120 minutes. With the 20 samples of top for top_mismatch_amp the CI run of the
+mismatch mends did not: with eight runs at once on eight cores each top run took 22 minutes and
+each osc2m run 13, so the 24 runs of each bench alone took about 850 core-minutes, and a copy of
+agcstep at tt (1 ns steps) did not finish within signoff's 30 minutes beside eight other runs.
+Most time points were set by the largest steps (a hundredth of the period) and, on the slow
+ranges, by the clock's breakpoints, not by the circuit. The solver is now KLU (25% less CPU for
+the same time points), the decks at divide-by-1 step at most a fiftieth of the period, the clock
+is a sine without breakpoints, and the two signoff configurations run side by side. The figures
+that the larger steps move are in the commit that made them (660a1e8): at tt top's amplitude
+fell 0.9% and its frequency 0.1%, and osc2m's THD and quadrature moved by under 0.02% and
+0.01 degrees.
+
+Tuned benches ran at the wrong frequency
+----------------------------------------
+
+The tuned benches stop after a first stretch, alter ITUNE to the scaled value and resume. With
+the pulse clock the altered ITUNE did not hold: a copy of osc2m at tt with V(ITUNE) written out
+showed V(ITUNE) back at its first value after the resume, and the chip ran at 1.79 MHz, as in
+the CI runs of osc2m at tt before. The same deck with the sine clock keeps the
+tuned ITUNE and runs at 1.96 MHz. Which of ngspice's steps drops the alteration was not found.
+amp5m, amp200k, amp10k and openloop tune the same way and were not checked one by one; amp10k's
+earlier runs printed 9.8 to 11.5 kHz. Their figures before commit 660a1e8 are not known to come
+from the named frequency.
+
+Tuning stretch that finds no crossings
+--------------------------------------
+
+In the CI run of commit 660a1e8 (sine clock, 10 ns steps) four of the 20 osc2m samples at tt
+(5, 12, 14 and 18) printed "no oscillation in the tuning stretch", where all 20 had oscillated
+in the run of 464f714. A copy of sample 5's deck with the early exit taken out and VK, VKR, IDET,
+IR and the core's copies written out shows a core that does oscillate: it starts at 1.1 and
+1.4 uA, dips to 0.26 uA at 20 to 24 us and settles at 1.19 and 0.98 uA by 36 us. The I output
+carries -0.65 uA of DC from 12 to 20 us and -0.3 uA at 34 us, so while the amplitude is under
+the DC it does not cross zero, and the stretch, which counts zero crossings 20 to 30 after
+16 us, does not find the 30th before 40 us. The bench, not the core, misses these samples; the
+tuning stretch needs crossings of the output's mean, and the output's DC during the start is the
+design's own error (the settled DC rows judge only the end of the run).
