@@ -5,17 +5,20 @@ Every bench is a plain ngspice deck in benches/ that includes the top level and 
 of benches/yamquad_chip.inc. The wrapper feeds the controller's pins through 1 kOhm with 5 ns
 edges straight to the bridge of yq_ctrl, which runs from its RTL through d_cosim with Icarus, and
 drives the analog control lines through two inverters of the kit. ASTEP reaches yq_agc through
-two inverters. CLK is 1 MHz, and the outputs drive 20 kOhm to 0.9 V. yamquad.measure reads each
+two inverters. CLK is a 1 MHz sine from 0 to VDD, and the outputs drive 20 kOhm to 0.9 V. yamquad.measure reads each
 deck's waveform file and prints the figures.
 
-Each deck's largest time step is about a hundredth of the period that it runs at. On the slow
-ranges the clock sets the step instead: every clock edge is a breakpoint, after which ngspice
-starts again from a short step. The first 200 us of amp10k at tt, with the core held, take about
-29 time points a clock cycle (ngspice's rusage, on the deck that signoff wrote, cut to 200 us). An earlier
-wrapper put two inverters of the kit on CLK; they took 1.8 times those time points and 3.3 times
-the Newton iterations, and were taken out. With that wrapper, osc2m at tt with a largest step of
-5 ns in place of 2 ns moved the amplitude by 0.03%, THD from 1.67% to 1.65% and the quadrature
-error from 3.24 to 3.25 degrees, and took 159 s of CPU in place of 267 s.
+Each deck at divide-by-1 steps at most a fiftieth of its period at tt: 3 ns in top and agcstep,
+10 ns in osc2m, openloop, modes and recover. amp5m steps at most 2 ns, amp200k 50 ns and agcstep16
+18 ns, a hundredth of their periods, and amp10k 0.2 us, a fifth of the clock period, so that the
+controller sees every clock crossing. ngspice solves with KLU ([spice] options in
+signoff/yamquad.toml). The clock is a sine (benches/yamquad_chip.inc): a pulse clock's corners are
+breakpoints, after which ngspice starts again from a short step, and with 50 ns edges they cost
+about 29 time points a clock cycle, most of a slow-range run. The larger steps moved top at tt by
+-0.9% in amplitude and -0.1% in frequency and left its settle count at 86.2 cycles; osc2m at tt
+moved by under 0.02% in THD and 0.01 degree in quadrature (copies of the decks that signoff
+wrote, commit 660a1e8's message). An earlier wrapper put two inverters of the kit on CLK; they
+took 1.8 times the time points and 3.3 times the Newton iterations, and were taken out.
 
 A bench that must run at a named frequency tunes itself. It runs a first stretch at a guessed
 ITUNE, stops, scales ITUNE by the wanted over the measured frequency, and resumes. EN falls and
@@ -23,10 +26,8 @@ rises again after the stop, so the measured stretch starts the chip from standby
 current. A reset between the stretches is not possible, because the Icarus image runs once a
 process.
 
-CPU times are single-thread user times at the typical corner of the first cut (commit 5a8a65d),
-except outstage, and were not measured again for the rebuilt blocks. They were measured with the ten benches
-running at once on eight cores, from `signoff sim signoff/yamquad.toml BENCH --corner tt --samples 0` on the
-schematic.
+Times are wall times of one run in the CI run of commit 660a1e8 (extracted core, eight runs at
+once on eight cores), from the run folders' times; the ranges span the corners and samples.
 
 .. list-table::
    :header-rows: 1
@@ -35,68 +36,69 @@ schematic.
    * - Bench
      - What it runs
      - Figures
-     - CPU time
+     - Wall time
    * - top
      - 5 uA on divide-by-1, EN at 6 us once the controller's synchronizers have filled, 49 us
      - f_mhz, settle_cycles, release_cycles, dc_ua, start_peak_ua, vds_margin_mv,
        vds_margin_start_mv, amp_ua (each phase once settled)
-     - 3 min 56 s
+     - 6.0 to 7.6 min
    * - osc2m
      - tuned to 2 MHz on divide-by-1, 130 us
      - amp_ua, thd_pct, quad_err_deg, f_mhz, dc_ua, start_peak_ua
-     - 2 min 40 s
+     - 1.6 to 8.8 min (under 2 where the tuning stretch finds no crossings)
    * - amp5m
      - tuned to 5 MHz on divide-by-1, 68 us, with the supply current
      - amp_ua, p_uw, f_khz, dc_ua, start_peak_ua
-     - 2 min 58 s
+     - 12 to 13 min
    * - amp200k
      - tuned to 200 kHz on divide-by-16, 982 us
      - amp_ua, f_khz, dc_ua, start_peak_ua
-     - 3 min 28 s
+     - 11 to 12 min
    * - amp10k
      - tuned to 10 kHz on divide-by-64, 12.1 ms (tuning stretch to 2 ms)
      - amp_ua, f_khz, dc_ua, start_peak_ua
-     - 2 min 52 s, ended after the tuning stretch
+     - 41 to 46 min; 8.6 min at ss_cold, which ends after its tuning stretch
    * - agcstep
      - 5 uA on divide-by-1, ASTEP up at 40 us and down at 70 us
      - overshoot_pct
-     - 8 min 34 s
+     - 14 to 15 min
    * - agcstep16
      - the same step at 5 uA on divide-by-16
      - overshoot_pct
-     - not measured
+     - 15 to 17 min
    * - openloop
      - tuned with the loop on, then AGC_EN low, 108 us
      - amp_ua
-     - 2 min 33 s
+     - 6 to 9 min
    * - cells
      - each all-pass cell alone at 2.8 uA, operating point and AC, then yq_core at k = 1 with a
        test current into one state node at a time
      - tau, gain and excess phase of each cell, gain and phase difference of the loop's halves
-     - 1.3 s a run
+     - 6 to 9 s a run
    * - outstage
      - both output stages and the rectifier alone, from ideal class-A inputs at 2 MHz
        (I_B = 1.1 uA, I_N = 2 uA, m = 0.5 at every corner) that start from I_B after 1 us, 7 us
      - amp_ua, thd_pct, h2_pct to h5_pct
-     - 7 s a run
+     - 7 s a run (commit f293dba); not run in CI, where no row reads it
    * - modes
      - start-up, divide-by-4 from 60 us to 300 us, AGC_EN low from 360 us to 420 us
      - settle_cycles, amp_ua, VK range
-     - 8 min 45 s
+     - 22 min
    * - recover
      - EN, ITUNE and IREF each lost and returned
      - settle_cycles, amp_ua, VK range
-     - 5 min 6 s
+     - 12 min
 
-The amp10k run ends after its tuning stretch at tt, ss_hot and ff_hot, because the core gives no
-10 kHz cycles there. At ss_cold it oscillates after tuning and runs the whole 11.9 ms: 1554 s of
-CPU in a separate run of that corner, the longest run of CI, set by the 1 MHz clock edges. A tuned bench whose tuning
-stretch finds no oscillation quits at once, so that a dead corner costs only that stretch.
+A tuned bench whose tuning stretch finds no zero crossings quits at once, so that a dead corner
+costs only that stretch; it also quits when the core runs but one output's DC exceeds its
+amplitude (Design failures, Tuning stretch that finds no crossings), as amp10k at ss_cold and
+four osc2m samples do in the CI run of 660a1e8.
 
-The whole of .ci/run on a fresh clone of commit 5a8a65d took 1683 s (28 minutes) on eight cores,
-ran 44 tests and ended SIGNOFF OPEN; the signoff run took 1662 s, and amp10k at ss_cold was the
-one run left in its last minutes. The first whole run, with the earlier wrapper and steps,
-took 4165 s (69 minutes), and amp10k at ss_cold then ran into signoff's 30-minute time-out.
+The whole of .ci/run on a fresh clone of commit 660a1e8 took 5883 s (98 minutes) on eight cores,
+against CI's limit of 120 minutes; yamquad's spec check took 5820 s, and agcstep16's four runs,
+queued last, ended it. Earlier whole runs: 1683 s at 5a8a65d (schematic), 5250 s at e992a29
+(drawn core), and over two hours with the 20 samples of top before the changes above (Design
+failures, CI over its two hours).
 
 Crossings
 ---------
@@ -174,9 +176,7 @@ benches/core.sp holds yq_core alone, from signoff/yq_core.toml, on its extracted
 5 uA from a source of 50 MOhm and 100 fF, VK and VKR from 0.75 V through 20 kOhm with VK 15 mV
 below VKR, HOLD released through 1 kOhm with a 5 ns edge at 2 us, and XA and XB into 0.9 V
 through 1 kOhm. It prints f_mhz over four cycles of XA from the second rising crossing after the
-release, with the DC and peak of XA. A run at tt takes 19 s, extraction included. With the drawn core,
-top takes 7 min 40 s at tt (commit 3230a07, one core) in place of the schematic's time above.
+release, with the DC and peak of XA. A run at tt takes 19 s, extraction included.
 
-top also runs at the 20 mismatch samples of tt for the row top_mismatch_amp. With eight runs at
-once on eight cores, each took 9 to 11 minutes (the output DC loop's first cut with Sparse, drawn core), about 25 minutes of
-wall time for the 20 in CI.
+top also runs at the 20 mismatch samples of tt for the row top_mismatch_amp, 6 to 7.6 minutes
+each in the CI run of 660a1e8.

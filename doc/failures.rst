@@ -329,10 +329,11 @@ these runs.
 Sample 12 of top squegs
 -----------------------
 
-In the CI run of commit 464f714, top over the 20 samples at tt (row top_mismatch_amp) gives a
-settled amplitude in 19 samples (0.63 to 1.29 uA, 65 to 186 cycles). Sample 12 squegs: after its
-start the core dies out, grows again about 9 us later to 1.4 to 1.7 uA and dies again, to the end
-of the run, and its outputs carry about 0.2 and 0.12 uA of DC between the bursts.
+In the CI runs of commits 464f714 and 660a1e8, top over the 20 samples at tt (row
+top_mismatch_amp) gives a settled amplitude in 19 samples (660a1e8: 0.63 to 1.29 uA, 65 to 185
+cycles). Sample 12 squegs in both: after its start the core dies out, grows again about 9 us
+later to 1.4 to 1.7 uA and dies again, to the end of the run, and its outputs carry about 0.2
+and 0.12 uA of DC between the bursts.
 
 A copy of its deck (seed 12, the circuit of commit 24f7b3c, KLU) with IDET, IR, the attack's
 switch and both output DC loops' trims written out shows the cycle, read in 1 us windows:

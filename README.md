@@ -45,59 +45,64 @@ built. Everything that is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/yamquad.toml` in the CI run of commit 464f714
-on a fresh clone (build/signoff/yamquad), with yq_ctrl acting through d_cosim, read from its run
-folders while it was still running. amp10k, agcstep at tt and ff_hot, the cells bench,
-modes, recover and yq_core's own run had not finished; where a row
-needs them the figure of the CI run of commit e992a29 (steering range 0.77 to 1.30) is given and
-named. yq_core is simulated from its extracted layout (Magic, capacitance only, doc/layout.rst) and
-every other block from its schematic. The typical corner is tt, 1.8 V and 27 C; ss_cold and ss_hot
-run at 1.62 V and ff_hot at 1.98 V. Amplitudes are the range of the two phases, and the other rows
-the worst value at each corner.
+Every figure below comes from `signoff run signoff/yamquad.toml` in the CI run of commit 660a1e8
+on a fresh clone (build/signoff/yamquad, 5883 s for the whole of .ci/run), with yq_ctrl acting
+through d_cosim. The commits after it change only the queue order of the rows, the pending list
+and documents. yq_core is simulated from its extracted layout (Magic, capacitance only,
+doc/layout.rst) and every other block from its schematic. The typical corner is tt, 1.8 V and
+27 C; ss_cold and ss_hot run at 1.62 V and ff_hot at 1.98 V. Amplitudes are the range of the two
+phases, and the other rows the worst value at each corner. Runs before 660a1e8 used a pulse clock
+with which the tuned osc2m ran at 1.79 MHz (Design failures, Tuned benches ran at the wrong
+frequency).
 
 | Row | Specification | Bench | tt | ss_cold, ss_hot, ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.00 uA at 1.79 MHz | | met |
-| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.00 uA | 0.99 to 1.00, 0.97, 1.08 uA | met |
-| f_top | at least 5 MHz at 5 uA | top | 6.69 MHz | 6.43, 5.53, 6.71 MHz | met |
+| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.00 uA at 1.96 MHz | | met |
+| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.00 uA | 0.99 to 1.00, 0.96 to 0.97, 1.00 uA | met |
+| f_top | at least 5 MHz at 5 uA | top | 6.69 MHz | 6.42, 5.53, 6.71 MHz | met |
 | power | at most 320 uW at 5 MHz, tt | amp5m | 350 uW | | missed |
-| headroom | V_DS margin at least 0 | top | 488 mV | 311, 392, 425 mV | met |
-| settle | at most 100 cycles from EN | top | 86.2 cycles | 58.2, 86.0, 84.6 cycles | met |
+| headroom | least V_DS of the core's translinear devices less 4 kT/q, at least 0 | top | 489 mV | 311, 392, 425 mV | met |
+| settle | at most 100 cycles from EN | top | 86.2 cycles | 58.2, 86.0, 85.6 cycles | met |
 | amp_5m | 0.9 to 1.1 uA | amp5m | 0.97 to 0.98 uA at 4.77 MHz | 1.01 to 1.02, 0.94 to 0.95, 1.08 to 1.09 uA | met |
-| amp_200k | 0.9 to 1.1 uA | amp200k | 1.06 to 1.07 uA at 200 kHz | 1.06 to 1.08, 1.05, 1.04 uA | met |
-| amp_10k | 0.9 to 1.1 uA | amp10k | not finished; e992a29: 0.87 uA at 11.5 kHz | e992a29: 1.06, 0.91, 2.79 to 2.99 uA | missed at tt and ff_hot (e992a29) |
-| thd | at most 1% | osc2m | 1.50% (I), 3.28% (Q) | 3.84, 2.81, 2.64% | missed |
-| quad_err | at most 2 degrees | osc2m | 1.47 degrees | 2.21, 1.40, 1.03 degrees | missed at ss_cold |
-| quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | all 20 samples oscillate and settle, at 0.57 to 1.36 uA, and give 0.90 to 14.9 degrees | | missed |
-| agc_stability | at most 20% overshoot | agcstep | not finished; e992a29: 13.4% | 14.3, 16.2% (ss_cold, ss_hot); ff_hot not finished, e992a29: 15.0% | met where run |
-| open_loop | printed, AGC_EN low | openloop | 1.00 uA | 0.99 to 1.00, 0.96, 1.09 to 1.10 uA | printed |
+| amp_200k | 0.9 to 1.1 uA | amp200k | 1.05 to 1.06 uA at 200 kHz | 1.06 to 1.08, 1.05 to 1.06, 1.05 uA | met |
+| amp_10k | 0.9 to 1.1 uA | amp10k | 0.99 uA at 10.3 kHz | no figure, 1.01 to 1.02, 1.86 to 1.90 uA | missed at ss_cold and ff_hot |
+| thd | at most 1% | osc2m | 1.44% (I), 3.45% (Q) | 4.11, 3.45, 2.62% | missed |
+| quad_err | at most 2 degrees | osc2m | 1.54 degrees | 2.28, 1.60, 1.01 degrees | missed at ss_cold |
+| quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | 16 samples give 0.87 to 14.8 degrees at 0.60 to 1.35 uA; 4 give no figure, because the tuning stretch finds too few zero crossings while the output's DC exceeds its amplitude | | missed |
+| agc_stability | at most 20% overshoot | agcstep | 15.4% | 14.2, 16.3, 16.3% | met |
+| open_loop | printed, AGC_EN low | openloop | 1.10 to 2.01 uA | 0.99 to 1.00, 0.87 to 2.00, 1.36 to 2.34 uA | printed |
 | f_top_stretch | 10 MHz (stretch), tt | top | 6.69 MHz | | printed (stretch) |
 
-The project's own rows (signoff/yamquad.toml), from the same run as far as it had gone: top
-releases HOLD 11.2 to 12.6 cycles after EN. The settled output DC is within 0.06 uA in top, osc2m,
-amp5m and amp200k at every corner. The largest output from EN is 1.03 to 1.27 uA at ss_cold in
-top, osc2m, amp5m and amp200k, and 1.52 to 2.92 uA at the other corners, because the preset does
-not follow the halves' gain. In top over the 20 mismatch samples at tt (top_mismatch_amp,
-missed), 19 samples each settle, in 65 to 186 cycles, at 0.63 to 1.29 uA, and sample 12
-squegs with no settled amplitude (doc/failures.rst).
-agcstep16, on divide-by-16, gives 17 to 22% on the up step and 17 to 177% on the down step. From
-the CI run of e992a29: the cells bench gives tau at 0.87 to 1.12 of n V_T C_MIM / I_B over the
-corners, excess phase 13.7 to 17.3 degrees against 20, a low-pass gain of 0.954 at tt against the
-0.97 row, and drawn halves that differ by -0.28 to -0.05% in gain and -0.19 to 0.20 degree in
-lag; recover restarts within 72 to 89 cycles at 1.00 to 1.02 uA after EN, ITUNE and IREF are lost
-and return; the modes bench settles within 89 to 92 cycles at 1.00 to 1.08 uA after start-up,
-divide-by-4, the return to divide-by-1 and AGC_EN. The planted fault uncascoded_copy no longer
-reaches the benches, which simulate the drawn core, and is listed in signoff/pending.
+In amp10k at ss_cold the tuning stretch finds no frequency: the core oscillates from the hold's
+end, but I carries -0.36 uA of DC against 0.22 uA of amplitude at 2 ms and does not cross zero (a
+copy of that run's deck to 2 ms with its nets written out).
 
-signoff/yq_core.toml signs off the drawn core alone. Its run in the CI run of 464f714 had not
-started when this was written; in the CI run of e992a29 it gave SIGNOFF PASS: zero DRC errors in
-KLayout and Magic, an LVS match, core_f_top met at every corner (extracted, lowest at ss_hot),
-28845 um2, and the planted layout fault swapped_risers caught by LVS.
+The project's own rows (signoff/yamquad.toml), from the same run: top releases HOLD 11.2 to 12.6
+cycles after EN. The settled output DC is within 0.06 uA in top, osc2m, amp5m and amp200k at every
+corner, and in amp10k within 0.03 uA at tt and ss_hot and 0.10 uA at ff_hot. The largest output
+from EN is 1.03 to 1.26 uA at ss_cold in top, osc2m, amp5m and amp200k; at the other corners and
+in amp10k the larger phase reaches 1.51 to 3.77 uA, because the preset does not follow the
+halves' gain. In top over the
+20 mismatch samples at tt (top_mismatch_amp, missed) 19 samples settle, in 65 to 185 cycles, at
+0.63 to 1.29 uA, and sample 12 squegs with no settled amplitude (Design failures, Sample 12 of top
+squegs). agcstep16, on divide-by-16, gives 17 to 39% on the up step and 17 to 153% on the down
+step. The cells bench gives tau at 0.87 to 1.12 of n V_T C_MIM / I_B over the corners, excess phase
+13.7 to 17.3 degrees against 20, a low-pass gain of 0.942 at tt against the 0.97 row, drawn halves
+that differ by -0.29 to -0.07% in gain and -0.20 to 0.20 degree in lag, and sigmas of 3.71% in tau
+and 11.5% in gain over its 20 samples. recover, at the 2 MHz setting with each of EN, ITUNE and
+IREF lost on its own and returned, restarts within 71 to 86 cycles at 0.99 to 1.00 uA. The modes
+bench settles within 82 to 88 cycles at 0.99 to 1.06 uA after start-up, divide-by-4, the return to
+divide-by-1 and AGC_EN. signoff counts the planted fault uncascoded_copy as caught by half_gain,
+because every patched cells run gives no figure at all, not because half_gain moves
+(signoff/pending, fault_circuit).
 
-yamquad's run in the CI run of 464f714 ends SIGNOFF FAIL: amp_200k is now met at every corner,
-and signoff fails a pending row under which nothing fails, and top_mismatch_amp, missed at sample
-12, was not yet pending. The later commits take the first row out of signoff/pending and put the
-second in; they have not been through CI.
+signoff/yq_core.toml signs off the drawn core alone. In the same CI run it gave SIGNOFF PASS: DRC,
+LVS and extraction pass, core_f_top is met at every corner (extracted), the area is 28959 um2,
+and the planted layout fault swapped_risers is caught by LVS.
+
+yamquad's run in that CI run ends SIGNOFF FAIL on one item: the pending row over uncascoded_copy,
+under which nothing failed any more. Commit b9a7af2 takes that row out; every other failing row of
+the run is pending, and every pending row failed.
 
 Only SIGNOFF PASS from `signoff run` signs the design off, and the design is not signed off.
 `signoff/pending` lists every row that is not met and every part that is not built, with the
@@ -127,8 +132,9 @@ packages of requirements.txt (NumPy, pytest) and build the controller's Icarus i
     make main    # whole circuit at tt, 2 MHz: frequency, amplitude, THD and quadrature
 
 `make layout` draws yq_core into build/gds, and `make layout-plot` redraws its picture in
-doc/plots. `make signoff` runs `signoff run` on signoff/yamquad.toml and signoff/yq_core.toml over every corner, and `.ci/run` does
-all of the above from a fresh checkout. The benches are listed with their CPU times in
+doc/plots. `make signoff` runs `signoff run` on signoff/yamquad.toml and signoff/yq_core.toml
+over every corner. `.ci/run` runs `make test`, `make layout` and both signoff runs side by side
+from a fresh checkout; it leaves out `make main`, whose osc2m run at tt signoff runs and judges. The benches are listed with their CPU times in
 doc/benches.rst, the design review in doc/design_review.rst and the failures met while building
 in doc/failures.rst. `make matching` splits the mismatch of the loop's halves by device group, as
 recorded in doc/matching.rst. `make crossings` runs cells and top at five corner crossings beyond the
