@@ -83,7 +83,7 @@ otherwise.
    * - DR9
      - amp10k with a 20 MHz clock needs 1.6 million time points, near signoff's time-out.
      - serious
-     - CLK is 1 MHz in every bench. Each bench's CPU time is recorded in doc/benches.rst.
+     - CLK is 1 MHz in every bench. Each bench's run time is recorded in doc/benches.rst.
      - CI wall time printed by .ci/run
    * - DR10
      - Leakage on VK at ff_hot and 10 kHz holds a gain error of 8 I_L / I_B.

@@ -134,7 +134,7 @@ packages of requirements.txt (NumPy, pytest) and build the controller's Icarus i
 `make layout` draws yq_core into build/gds, and `make layout-plot` redraws its picture in
 doc/plots. `make signoff` runs `signoff run` on signoff/yamquad.toml and signoff/yq_core.toml
 over every corner. `.ci/run` runs `make test`, `make layout` and both signoff runs side by side
-from a fresh checkout; it leaves out `make main`, whose osc2m run at tt signoff runs and judges. The benches are listed with their CPU times in
+from a fresh checkout; it leaves out `make main`, whose osc2m run at tt signoff runs and judges. The benches are listed with their run times in
 doc/benches.rst, the design review in doc/design_review.rst and the failures met while building
 in doc/failures.rst. `make matching` splits the mismatch of the loop's halves by device group, as
 recorded in doc/matching.rst. `make crossings` runs cells and top at five corner crossings beyond the
