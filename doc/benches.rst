@@ -16,7 +16,7 @@ signoff/yamquad.toml). The clock is a sine (benches/yamquad_chip.inc): a pulse c
 breakpoints, after which ngspice starts again from a short step, and with 50 ns edges they cost
 about 29 time points a clock cycle, most of a slow-range run. The larger steps moved top at tt by
 -0.9% in amplitude and -0.1% in frequency and left its settle count at 86.2 cycles; osc2m at tt
-moved by under 0.02% in THD and 0.01 degree in quadrature (copies of the decks that signoff
+moved by 0.02% or less in THD and 0.01 degree in quadrature (copies of the decks that signoff
 wrote, commit 660a1e8's message). An earlier wrapper put two inverters of the kit on CLK; they
 took 1.8 times the time points and 3.3 times the Newton iterations, and were taken out.
 

@@ -779,7 +779,7 @@ ranges, by the clock's breakpoints, not by the circuit. The solver is now KLU (2
 the same time points), the decks at divide-by-1 step at most a fiftieth of the period, the clock
 is a sine without breakpoints, and the two signoff configurations run side by side. The figures
 that the larger steps move are in the commit that made them (660a1e8): at tt top's amplitude
-fell 0.9% and its frequency 0.1%, and osc2m's THD and quadrature moved by under 0.02% and
+fell 0.9% and its frequency 0.1%, and osc2m's THD and quadrature moved by 0.02% or less and
 0.01 degrees.
 
 Tuned benches ran at the wrong frequency
