@@ -38,11 +38,21 @@ save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 stop when time = 40u
 * The largest time step is a fiftieth of the 500 ns period.
 tran 10n 130u 0 10n
-* A failed measure leaves the zero in place, and the run ends there.
+* The stretch counts the upward zero crossings of the I output's slope, one at each trough, which
+* carry none of the output's DC: while a mismatched core's output DC exceeds its amplitude during
+* the start, the output itself does not cross zero. A failed measure leaves the zero in place, and
+* the run ends there, as it does when the output swings less than 0.2 uA.
 let tfirst = 0
 let tlast = 0
-meas tran tfirst when i(Vli)=0 rise=20 td=16u
-meas tran tlast when i(Vli)=0 rise=30 td=16u
+let swing = 0
+let slope = deriv(i(Vli))
+meas tran swing pp i(Vli) from=30u to=40u
+meas tran tfirst when slope=0 rise=20 td=16u
+meas tran tlast when slope=0 rise=30 td=16u
+if swing < 0.2u
+  echo "no oscillation in the tuning stretch"
+  quit
+end
 if tlast = 0
   echo "no oscillation in the tuning stretch"
   quit
