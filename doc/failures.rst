@@ -351,9 +351,24 @@ switch and both output DC loops' trims written out shows the cycle, read in 1 us
 Each output DC loop holds its trim (VS 8 and 13 mV under VREF) through the cycle, so the silent
 reading is the rectifier's own error, its copies against its pedestal replica and the loops'
 offsets, which this run does not separate. The cycle needs both the attack's dip under the unity
-point and the slow lift. A weaker or proportional attack, and a rectifier whose silent reading
-stays near zero, are the candidates; each moves every start, and none is built yet. The row is in
-signoff/pending.
+point and the slow lift.
+
+The same copy on the circuit of commit 453b303 (sample 12, tt) squegs as before, and shows where
+the silent reading comes from: with the core silent, the I phase's rectifier diodes sit 4.2 mV
+apart (RPI under RMI) and the Q phase's 0.3 mV, so the I output DC loop's offset and the
+rectifier's copies leave a DC on the rectifier's input that reads as amplitude. Copies with the
+attack's tail grounded and at half its width settle at 0.82 and 0.78 uA, the halved one within
+about 15 us of EN. In 0.5 us windows, the start's overshoot at 8.5 us runs the attack at full
+width for about 1.5 us and leaves VK 32 mV under VKR, and the core falls to 0.01 uA; at half width
+the attack runs for about 2.5 us, VK reaches 27 mV under VKR, the core falls to 0.17 uA, and it
+grows back to its amplitude without another overshoot.
+
+Fix: the attack's tail is 3 I_B/64 (commit 7f961dd), which keeps a faster unwinding for clipped
+starts and leaves VK nearer the unity point after an overshoot. top over the 20 samples at tt
+(`signoff sim signoff/yamquad.toml top --corner tt --samples 20`, commit 7f961dd, drawn core)
+settles in every sample, in 65 to 138 cycles, at 0.63 to 1.29 uA; the nominal chip settles in
+80.3 cycles at tt and 57.2, 79.1 and 85.1 at ss_cold, ss_hot and ff_hot (86.2, 58.2, 86.0 and
+85.6 before). The silent reading itself is not reduced.
 
 Narrower forcing device for headroom
 ------------------------------------
@@ -807,3 +822,7 @@ the DC it does not cross zero, and the stretch, which counts zero crossings 20 t
 16 us, does not find the 30th before 40 us. The bench, not the core, misses these samples; the
 tuning stretch needs crossings of the output's mean, and the output's DC during the start is the
 design's own error (the settled DC rows judge only the end of the run).
+
+Fix: osc2m's stretch counts upward zero crossings of the I output's slope, one at each trough,
+which carry none of its DC, and quits when the output swings less than 0.2 uA over 30 to 40 us
+(commit 7f961dd). amp5m, amp200k and amp10k still count zero crossings of the output.
