@@ -38,17 +38,19 @@ save i(Vli) i(Vlq) v(EN) v(xchip.xcore.holdc) v(ASTEP)
 stop when time = 40u
 * The largest time step is a fiftieth of the 500 ns period.
 tran 10n 130u 0 10n
-* The stretch counts the upward zero crossings of the I output's slope, one at each trough, which
-* carry none of the output's DC: while a mismatched core's output DC exceeds its amplitude during
-* the start, the output itself does not cross zero. A failed measure leaves the zero in place, and
-* the run ends there, as it does when the output swings less than 0.2 uA.
+* The stretch counts ten periods between upward crossings of the I output's mean over 30 to
+* 40 us, which carry none of its DC: while a mismatched core's output DC exceeds its amplitude
+* during the start, the output itself does not cross zero, and the troughs of a clipped start
+* come two to a period. A failed measure leaves the zero in place, and the run ends there, as it
+* does when the output swings less than 0.2 uA.
 let tfirst = 0
 let tlast = 0
 let swing = 0
-let slope = deriv(i(Vli))
+let level = 0
 meas tran swing pp i(Vli) from=30u to=40u
-meas tran tfirst when slope=0 rise=20 td=16u
-meas tran tlast when slope=0 rise=30 td=16u
+meas tran level avg i(Vli) from=30u to=40u
+meas tran tfirst when i(Vli)=$&level rise=1 td=30u
+meas tran tlast when i(Vli)=$&level rise=11 td=30u
 if swing < 0.2u
   echo "no oscillation in the tuning stretch"
   quit

@@ -826,3 +826,19 @@ design's own error (the settled DC rows judge only the end of the run).
 Fix: osc2m's stretch counts upward zero crossings of the I output's slope, one at each trough,
 which carry none of its DC, and quits when the output swings less than 0.2 uA over 30 to 40 us
 (commit 7f961dd). amp5m, amp200k and amp10k still count zero crossings of the output.
+
+Attack holding the amplitude at ff_hot
+--------------------------------------
+
+osc2m at ff_hot printed 1.00 uA at commit 453b303 and 1.08 uA at 7f961dd (`signoff sim
+signoff/yamquad.toml osc2m --corner ff_hot`, drawn core), with one tuned ITUNE (1.150 uA) and
+the same waveform: per cycle the I amplitude runs from 0.99 to 1.13 uA over the last 12 cycles
+of both runs, and the figure, the mean of the last five, depends on where they fall. A copy of
+the ff_hot deck at 7f961dd with VK, VKR, IDET, IR and the attack's switch written out, read in
+2 us windows from 60 to 130 us, shows why: VK sits 32 mV under VKR, V(IDET) sits 16 to 19 mV
+over V(IR), and the attack's switch turns on about once every 8 us. The integrator balances
+with the detector well over its reference, near the attack's level, so the attack, not the
+integrator, ends each rise of the amplitude. The integrator's offset at ff_hot is not measured
+yet; its pair's drains, ML and VK, sit at different voltages. The function row holds at ff_hot
+with either figure; amp10k at ff_hot (1.86 to 1.90 uA in the CI run of 660a1e8) may share the
+cause.
