@@ -42,17 +42,15 @@ XCA6 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 * FAST ATTACK
 * A core that starts clipped reads as 1.5 to 2.5 times the reference, and the integrator alone
 * would unwind C_AGC for hundreds of cycles. Above about 1.35 IR this path sinks another
-* 3 I_B/64 from VK, which also clips a start overshoot.
-* It stays off at the loop's operating point and in a 10% reference step. At 3 I_B/32 it ran on
-* while the envelope lagged and left VK 15 mV under the unity point of a mismatched chip, whose
-* core then died out and squegged, since a silent core still reads about 0.4 IR.
+* 3 I_B/32 from VK, which also clips a start overshoot.
+* It stays off at the loop's operating point and in a 10% reference step.
 XAD ATN IDET VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ IDET / 8
 XAR ATR IR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ 1.2 IR / 8
 XAP1 ATR ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAP2 ATN ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAI1 ATK ATN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XAI2 ATK ATN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XAT AS IT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ 3 I_B/64
+XAT AS IT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58          $ 3 I_B/32
 XAS1 AS2 ATK AS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAS2 VK RUN AS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

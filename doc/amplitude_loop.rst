@@ -370,12 +370,9 @@ Fast attack and clamp
 
 A core that starts clipped, or a preset well above what the core needs, leaves the loop far from
 its operating point, and the integrator alone moves VK at 9 I_B/256 on 24 pF. A current comparator
-(IDET/8 against 1.2 IR/8, about 1.35 IR with its mirror errors) switches a further 3 I_B/64 onto
-VK while the detector reads above that level, so VK falls up to 2.3 times faster. It is off while the
-core is held, at the loop's operating point and in the agcstep reference steps (10%). The
-attack ends only when the detector falls back under its level, which lags VK by the envelope's
-response, so VK passes the unity point; at 3 I_B/32 it left a mismatched chip 15 mV under it, and
-that chip squegged (Design failures, Sample 12 of top squegs).
+(IDET/8 against 1.2 IR/8, about 1.35 IR with its mirror errors) switches a further 3 I_B/32 onto
+VK while the detector reads above that level, so VK falls up to 3.7 times faster. It is off while the
+core is held, at the loop's operating point and in the agcstep reference steps (10%).
 
 The upper clamp takes twice the integrator's current off VK above VCLH, which sits on a replica
 of the VKR stack at 1/64 of its W/L: 2 n V_T ln 64, 0.3 V, above a silent VKR in weak inversion,

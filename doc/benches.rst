@@ -89,10 +89,11 @@ once on eight cores), from the run folders' times; the ranges span the corners a
      - settle_cycles, amp_ua, VK range
      - 12 min
 
-A tuned bench whose tuning stretch finds no zero crossings quits at once, so that a dead corner
-costs only that stretch; it also quits when the core runs but one output's DC exceeds its
-amplitude (Design failures, Tuning stretch that finds no crossings), as amp10k at ss_cold and
-four osc2m samples do in the CI run of 660a1e8.
+A tuned bench whose tuning stretch finds no oscillation quits at once, so that a dead corner
+costs only that stretch. osc2m counts upward crossings of the I output's mean over 30 to 40 us.
+amp5m, amp200k and amp10k count its zero crossings, so they also quit when the core runs but the
+output's DC exceeds its amplitude (Design failures, Tuning stretch that finds no crossings), as
+amp10k at ss_cold does.
 
 The whole of .ci/run on a fresh clone of commit 660a1e8 took 5883 s (98 minutes) on eight cores,
 against CI's limit of 120 minutes; yamquad's spec check took 5820 s, and agcstep16's four runs,

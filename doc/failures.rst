@@ -363,12 +363,17 @@ width for about 1.5 us and leaves VK 32 mV under VKR, and the core falls to 0.01
 the attack runs for about 2.5 us, VK reaches 27 mV under VKR, the core falls to 0.17 uA, and it
 grows back to its amplitude without another overshoot.
 
-Fix: the attack's tail is 3 I_B/64 (commit 7f961dd), which keeps a faster unwinding for clipped
-starts and leaves VK nearer the unity point after an overshoot. top over the 20 samples at tt
-(`signoff sim signoff/yamquad.toml top --corner tt --samples 20`, commit 7f961dd, drawn core)
-settles in every sample, in 65 to 138 cycles, at 0.63 to 1.29 uA; the nominal chip settles in
-80.3 cycles at tt and 57.2, 79.1 and 85.1 at ss_cold, ss_hot and ff_hot (86.2, 58.2, 86.0 and
-85.6 before). The silent reading itself is not reduced.
+A first mend, the attack's tail at 3 I_B/64 (commit 7f961dd), was run and taken out again in the
+commit after ccacd88. top over the 20 samples at tt (`signoff sim signoff/yamquad.toml top --corner tt
+--samples 20`, commit 7f961dd, drawn core) settled in every sample, in 65 to 138 cycles, at 0.63
+to 1.29 uA, and the nominal chip in 80.3 cycles at tt and 57.2, 79.1 and 85.1 at ss_cold, ss_hot
+and ff_hot (86.2, 58.2, 86.0 and 85.6 with the full attack); recover settled in 62 to 82 cycles
+and modes in 75 to 83. But the CI run of ccacd88, stopped after its amp200k, amp5m, osc2m, top
+and agcstep runs, gave amp200k 1.113 and 1.118 uA at ff_hot, over the 1.1 uA of amp_200k, which
+the full attack holds (1.05 uA in the CI run of 660a1e8): at ff_hot the attack, not the
+integrator, ends each rise of the amplitude (Attack holding the amplitude at ff_hot), so a weaker
+attack raises it. The squeg needs a mend that leaves the attack's level at ff_hot alone, or an
+integrator whose offset at ff_hot is found and removed first. The row stays in signoff/pending.
 
 Narrower forcing device for headroom
 ------------------------------------
@@ -823,9 +828,13 @@ the DC it does not cross zero, and the stretch, which counts zero crossings 20 t
 tuning stretch needs crossings of the output's mean, and the output's DC during the start is the
 design's own error (the settled DC rows judge only the end of the run).
 
-Fix: osc2m's stretch counts upward zero crossings of the I output's slope, one at each trough,
-which carry none of its DC, and quits when the output swings less than 0.2 uA over 30 to 40 us
-(commit 7f961dd). amp5m, amp200k and amp10k still count zero crossings of the output.
+Fix: osc2m's stretch counts ten periods between upward crossings of the I output's mean over 30
+to 40 us, and quits when the output swings less than 0.2 uA there (commit ccacd88). A first fix
+counted the upward zero crossings of the output's slope (commit 7f961dd); in clipped starts the
+troughs came two to a period, and samples 14 and 16 tuned to 1.71 and 1.02 MHz. The mean's
+crossings, read from the same records, give ten even periods in the nominal run and samples 2,
+5, 13, 14 and 16, and samples 14 and 16 then run at 1.956 MHz. amp5m, amp200k and amp10k still
+count zero crossings of the output.
 
 Attack holding the amplitude at ff_hot
 --------------------------------------
@@ -842,3 +851,34 @@ integrator, ends each rise of the amplitude. The integrator's offset at ff_hot i
 yet; its pair's drains, ML and VK, sit at different voltages. The function row holds at ff_hot
 with either figure; amp10k at ff_hot (1.86 to 1.90 uA in the CI run of 660a1e8) may share the
 cause.
+
+Sample 18 starting late at 2 MHz
+--------------------------------
+
+In the CI run of commit ccacd88, whose attack was at 3 I_B/64 (Sample 12 of top squegs), osc2m
+over the 20 samples at tt tunes and measures 19 samples; sample 18 quits in the tuning stretch,
+where its I output swings 0.015 uA peak to peak over 30 to 40 us. A copy of its deck on that
+circuit, run to 130 us at the first ITUNE with EN held high and VK, VKR, IDET and IR written out,
+shows a chip that starts late and then settles:
+
+- It settles with VK 15.4 mV above VKR, at 0.70 and 0.84 uA: its halves carry less gain than the
+  nominal chip's, whose VK settles about 15 mV under VKR, and its unity point lies above the
+  preset of 12 mV.
+- Within 1 us of the release (about 9 us) VK falls from 13 mV above VKR to 4.5 mV under it (VK
+  and VKR were not read apart; doc/amplitude_loop.rst gives a kick on VKR at the release), so the
+  kicked core (0.3 and 0.45 uA at 10 us) decays. The attack stays off from the release until
+  the first peak near 55 us.
+- The silent detector reads about 0.28 IR (V(IDET) 44 mV under V(IR)), and the integrator lifts
+  VK by about 0.7 mV/us. VK passes 24 mV above VKR at 40 us; the core grows from 45 us, peaks at
+  1.35 uA near 55 us and settles by about 100 us, some 170 cycles after EN.
+
+The tuning stretch reads 30 to 40 us and finds the core still silent. The chip oscillates and
+settles, but not within the stretch, and so not within the 100 cycles of the settle row. A preset
+that follows the halves' gain (preset_tracking) and a smaller kick on VKR at the release are the
+candidates; neither is built.
+
+Sample 20 starts clipped and is still clipped from 30 to 40 us, so its stretch reads the
+clipped core's period and tunes it to 1.70 MHz. Its halves carry so much more gain that VK must
+fall far under VKR (Sample 20 clipped at 2 MHz beyond the steering range); in the same run its
+output stays clipped for about 30 to 35 us after each EN, and it settles at 1.36 and 0.77 uA
+with 10.6 and 12.2% THD. VK was not written out in that run.
