@@ -363,8 +363,8 @@ width for about 1.5 us and leaves VK 32 mV under VKR, and the core falls to 0.01
 the attack runs for about 2.5 us, VK reaches 27 mV under VKR, the core falls to 0.17 uA, and it
 grows back to its amplitude without another overshoot.
 
-A first mend, the attack's tail at 3 I_B/64 (commit 7f961dd), was run and taken out again in the
-commit after ccacd88. top over the 20 samples at tt (`signoff sim signoff/yamquad.toml top --corner tt
+A first mend, the attack's tail at 3 I_B/64 (commit 7f961dd), was run and taken out again in
+64b5709. top over the 20 samples at tt (`signoff sim signoff/yamquad.toml top --corner tt
 --samples 20`, commit 7f961dd, drawn core) settled in every sample, in 65 to 138 cycles, at 0.63
 to 1.29 uA, and the nominal chip in 80.3 cycles at tt and 57.2, 79.1 and 85.1 at ss_cold, ss_hot
 and ff_hot (86.2, 58.2, 86.0 and 85.6 with the full attack); recover settled in 62 to 82 cycles
@@ -872,13 +872,16 @@ shows a chip that starts late and then settles:
   VK by about 0.7 mV/us. VK passes 24 mV above VKR at 40 us; the core grows from 45 us, peaks at
   1.35 uA near 55 us and settles by about 100 us, some 170 cycles after EN.
 
-The tuning stretch reads 30 to 40 us and finds the core still silent. The chip oscillates and
+The CI run of commit 64b5709, with the attack back at full width, gives the same in sample 18
+(0.015 uA peak to peak over 30 to 40 us) and figures in the other 19. The tuning stretch reads
+30 to 40 us and finds the core still silent. The chip oscillates and
 settles, but not within the stretch, and so not within the 100 cycles of the settle row. A preset
 that follows the halves' gain (preset_tracking) and a smaller kick on VKR at the release are the
 candidates; neither is built.
 
-Sample 20 starts clipped and is still clipped from 30 to 40 us, so its stretch reads the
-clipped core's period and tunes it to 1.70 MHz. Its halves carry so much more gain that VK must
+With the attack at half width, sample 20 starts clipped and is still clipped from 30 to 40 us,
+so its stretch reads the clipped core's period and tunes it to 1.70 MHz; with the full attack
+(64b5709) it tunes to 1.95 MHz. Its halves carry so much more gain that VK must
 fall far under VKR (Sample 20 clipped at 2 MHz beyond the steering range); in the same run its
 output stays clipped for about 30 to 35 us after each EN, and it settles at 1.36 and 0.77 uA
 with 10.6 and 12.2% THD. VK was not written out in that run.

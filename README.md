@@ -47,12 +47,12 @@ built. Everything that is not met or not built is listed in `signoff/pending`.
 
 Every figure below comes from `signoff run signoff/yamquad.toml` in the CI run of commit 660a1e8
 on a fresh clone (build/signoff/yamquad, 5883 s for the whole of .ci/run), with yq_ctrl acting
-through d_cosim. The commits after it change the queue order of the rows, the pending list,
-documents and osc2m's tuning stretch, which now counts crossings of the I output's mean in place
-of its zero crossings (Design failures, Tuning stretch that finds no crossings); no whole CI run
-of that bench on this circuit has ended yet, and the osc2m figures below are the old stretch's.
-An attack at half width was built and taken out again (Design failures, Sample 12 of top
-squegs). yq_core is simulated from its extracted layout (Magic, capacitance only,
+through d_cosim, except osc2m's, which come from the CI run of commit 64b5709. 64b5709 has the
+circuit of 660a1e8; osc2m's tuning stretch there counts crossings of the I output's mean in place
+of its zero crossings (Design failures, Tuning stretch that finds no crossings). The other
+commits after 660a1e8 change the queue order of the rows, the pending list and documents, and an
+attack at half width was built and taken out again (Design failures, Sample 12 of top squegs).
+yq_core is simulated from its extracted layout (Magic, capacitance only,
 doc/layout.rst) and every other block from its schematic. The typical corner is tt, 1.8 V and
 27 C; ss_cold and ss_hot run at 1.62 V and ff_hot at 1.98 V. Amplitudes are the range of the two
 phases, and the other rows the worst value at each corner. Runs before 660a1e8 used a pulse clock
@@ -61,8 +61,8 @@ frequency).
 
 | Row | Specification | Bench | tt | ss_cold, ss_hot, ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.00 uA at 1.96 MHz | | met |
-| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.00 uA | 0.99 to 1.00, 0.96 to 0.97, 1.00 uA | met |
+| function_tt | 0.5 to 1.5 uA at 2 MHz, tt | osc2m | 1.00 uA at 1.97 MHz | | met |
+| function | 0.5 to 1.5 uA at 2 MHz | osc2m | 1.00 uA | 0.99 to 1.00, 0.96 to 0.97, 1.06 uA | met |
 | f_top | at least 5 MHz at 5 uA | top | 6.69 MHz | 6.42, 5.53, 6.71 MHz | met |
 | power | at most 320 uW at 5 MHz, tt | amp5m | 350 uW | | missed |
 | headroom | least V_DS of the core's translinear devices less 4 kT/q, at least 0 | top | 489 mV | 311, 392, 425 mV | met |
@@ -70,9 +70,9 @@ frequency).
 | amp_5m | 0.9 to 1.1 uA | amp5m | 0.97 to 0.98 uA at 4.77 MHz | 1.01 to 1.02, 0.94 to 0.95, 1.08 to 1.09 uA | met |
 | amp_200k | 0.9 to 1.1 uA | amp200k | 1.05 to 1.06 uA at 200 kHz | 1.06 to 1.08, 1.05 to 1.06, 1.05 uA | met |
 | amp_10k | 0.9 to 1.1 uA | amp10k | 0.99 uA at 10.3 kHz | no figure, 1.01 to 1.02, 1.86 to 1.90 uA | missed at ss_cold and ff_hot |
-| thd | at most 1% | osc2m | 1.44% (I), 3.45% (Q) | 4.11, 3.45, 2.62% | missed |
-| quad_err | at most 2 degrees | osc2m | 1.54 degrees | 2.28, 1.60, 1.01 degrees | missed at ss_cold |
-| quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | 16 samples give 0.87 to 14.8 degrees at 0.60 to 1.35 uA; 4 (5, 12, 14 and 18) give no figure. Sample 5 oscillates while the old stretch finds too few zero crossings (a copy of its deck). With the new stretch and the attack at half width (CI run of ccacd88) 19 samples give 0.87 to 14.8 degrees, and sample 18 oscillates but starts about 45 us after EN, after the stretch (Design failures, Sample 18 starting late at 2 MHz); samples 12, 14 and 18 were not run again with the full attack of the circuit as it is | | missed |
+| thd | at most 1% | osc2m | 1.44% (I), 3.46% (Q) | 4.12, 3.45, 2.57% | missed |
+| quad_err | at most 2 degrees | osc2m | 1.54 degrees | 2.28, 1.60, 1.03 degrees | missed at ss_cold |
+| quad_err_mismatch | at most 2 degrees, 20 samples | osc2m | 19 samples give 0.88 to 14.8 degrees at 0.56 to 1.35 uA; sample 18 gives none: it oscillates, but starts about 45 us after EN, after the tuning stretch (a copy of its deck, Design failures, Sample 18 starting late at 2 MHz) | | missed |
 | agc_stability | at most 20% overshoot | agcstep | 15.4% | 14.2, 16.3, 16.3% | met |
 | open_loop | printed, AGC_EN low | openloop | 1.10 to 2.01 uA | 0.99 to 1.00, 0.87 to 2.00, 1.36 to 2.34 uA | printed |
 | f_top_stretch | 10 MHz (stretch), tt | top | 6.69 MHz | | printed (stretch) |
