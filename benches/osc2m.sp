@@ -40,9 +40,8 @@ stop when time = 40u
 tran 10n 130u 0 10n
 * The stretch counts ten periods between upward crossings of the I output's mean over 30 to
 * 40 us, which carry none of its DC: while a mismatched core's output DC exceeds its amplitude
-* during the start, the output itself does not cross zero, and the troughs of a clipped start
-* come two to a period. A failed measure leaves the zero in place, and the run ends there, as it
-* does when the output swings less than 0.2 uA.
+* during the start, the output itself does not cross zero. A failed measure leaves the zero in
+* place, and the run ends there, as it does when the output swings less than 0.2 uA.
 let tfirst = 0
 let tlast = 0
 let swing = 0

@@ -361,7 +361,7 @@ attack's tail grounded and at half its width settle at 0.82 and 0.78 uA, the hal
 about 15 us of EN. In 0.5 us windows, the start's overshoot at 8.5 us runs the attack at full
 width for about 1.5 us and leaves VK 32 mV under VKR, and the core falls to 0.01 uA; at half width
 the attack runs for about 2.5 us, VK reaches 27 mV under VKR, the core falls to 0.17 uA, and it
-grows back to its amplitude without another overshoot.
+grows back, peaking at 1.08 uA before it settles, without firing the attack again.
 
 A first mend, the attack's tail at 3 I_B/64 (commit 7f961dd), was run and taken out again in
 64b5709. top over the 20 samples at tt (`signoff sim signoff/yamquad.toml top --corner tt
@@ -841,8 +841,8 @@ Attack holding the amplitude at ff_hot
 
 osc2m at ff_hot printed 1.00 uA at commit 453b303 and 1.08 uA at 7f961dd (`signoff sim
 signoff/yamquad.toml osc2m --corner ff_hot`, drawn core), with one tuned ITUNE (1.150 uA) and
-the same waveform: per cycle the I amplitude runs from 0.99 to 1.13 uA over the last 12 cycles
-of both runs, and the figure, the mean of the last five, depends on where they fall. A copy of
+the same slow swing of the amplitude: per cycle, over the last 12 cycles, I runs from 0.99 to
+1.13 uA at 453b303 and from 1.07 to 1.12 uA at 7f961dd, and the figure, the mean of the last five, depends on where they fall. A copy of
 the ff_hot deck at 7f961dd with VK, VKR, IDET, IR and the attack's switch written out, read in
 2 us windows from 60 to 130 us, shows why: VK sits 32 mV under VKR, V(IDET) sits 16 to 19 mV
 over V(IR), and the attack's switch turns on about once every 8 us. The integrator balances
