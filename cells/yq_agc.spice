@@ -14,7 +14,8 @@ XDX IDUMP IDUMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 * dk/dVK = 0.2 / (n V_T) at balance in weak inversion; a change of that tail scales all of them alike.
 XTD IT IT VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ eight units of w=2
 XTI TIS IT VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.65 as=0.65 pd=5.08 ps=5.08     $ integrator tail, 9 I_B/256
-XTS TI RUN TIS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS TI RUN TIA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS2 TIA AGC_ON TIS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ off with the loop disabled
 * The proportional tail runs through the hold, since the preset follows VKR. A tail switched at the
 * release kicked VKR by 30 mV.
 XTP TP IT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ proportional tail, 3 I_B/128
@@ -42,7 +43,10 @@ XCA6 VK VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 * FAST ATTACK
 * A core that starts clipped reads as 1.5 to 2.5 times the reference, and the integrator alone
 * would unwind C_AGC for hundreds of cycles. Above about 1.35 IR this path sinks another
-* 3 I_B/32 from VK, which also clips a start overshoot.
+* 3 I_B/48 from VK, which also clips a start overshoot. At 3 I_B/32 it took VK of a mismatched
+* chip some 15 mV under its unity point after the start's overshoot, the silent core decayed
+* before the integrator lifted VK back, and the chip squegged; at 3 I_B/64 it let the amplitude
+* at 200 kHz and ff_hot, which the attack sets there, rise over 1.1 uA.
 * It stays off at the loop's operating point and in a 10% reference step.
 XAD ATN IDET VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ IDET / 8
 XAR ATR IR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ 1.2 IR / 8
@@ -50,9 +54,10 @@ XAP1 ATR ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 XAP2 ATN ATR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAI1 ATK ATN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XAI2 ATK ATN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XAT AS IT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58          $ 3 I_B/32
+XAT AS IT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 3 I_B/48
 XAS1 AS2 ATK AS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XAS2 VK RUN AS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAS2 VK RUN AS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAS3 AS3 AGC_ON AS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ off with the loop disabled
 
 * PROPORTIONAL PATH
 * The detector side of this pair raises VKR, which lowers the core's gain at once. VKR sits on
@@ -61,7 +66,9 @@ XAS2 VK RUN AS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * operating point, of which the pair's half-tail is 3 I_B/256, so VKR moves by about 0.19 n V_T
 * per unit of ln A.
 XP1 VDD IR TP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XP2 PD IDET TP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP2 PD PG TP VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XPG1 PG AGC_ON IDET VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ the detector, or IR with the loop disabled
+XPG2 PG AGC_OFF IR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3 PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP4 VKR PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF1 PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -172,11 +179,9 @@ XAT1 STAY TU VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 XAT2 STAY TU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XAT3 STAY_N STAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XAT4 STAY_N STAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* READY also holds with the loop disabled, where VK is tied to VKR.
+* READY waits for the preset with the loop disabled too: the tie closes only once the core runs.
 XRD1 READY STAY_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRD2 READY AGC_ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRD3 READY STAY_N RDS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRD4 RDS AGC_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRD3 READY STAY_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSE1 SET_N DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSE2 SET_N READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSE3 SET_N HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -199,7 +204,19 @@ XHC1 HOLDC RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 XHC2 HOLDC RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * LOOP DISABLE
-XSO VK AGC_OFF VKR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* With AGC_ON low and the core running, a transmission gate ties VK to VKR, and the integrator's
+* tail, the attack and the proportional pair's detector input (XTS2, XAS3, XPG1 and XPG2) are
+* off, so nothing of the loop moves VK or VKR. Through reset, standby and every hold the tie is
+* open and the preset follower sets VK: a tie there dragged C_AGC to a VKR near VSS after
+* power-up, and the core was released far under its preset.
+XTE1 TIE_N AGC_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTE2 TIE_N RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTE3 TIE_N AGC_OFF TE1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTE4 TE1 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTE5 TIE TIE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTE6 TIE TIE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSO VK TIE VKR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOP VK TIE_N VKR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ conducts at VK near 1.1 V, where the nfet alone hardly did
 
 * UPPER CLAMP
 * A dead core drives VK up. Past VCLH this pair takes twice the integrator's current off VK.

@@ -302,8 +302,8 @@ HOLDC, the hold of the core, which rises with HOLD and falls on the later of two
   lowest settings reads as ready, and the timer then decides alone.
 
 A latch set by the two conditions and cleared by HOLD drives HOLDC. The release is gated in the
-circuit and waits for no clock. With AGC_ON low, VK is tied to VKR and the preset condition is
-taken as met.
+circuit and waits for no clock. The preset condition is needed with AGC_ON low too, because the
+loop-disable tie closes only once the core runs.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,8 @@ taken as met.
      - core quench and start kick (yq_core's HOLD port), preset follower and comparator tails
    * - RUN
      - inverse of HOLDC
-     - integrator tail, fast attack, comparator pull-downs
+     - integrator tail and fast attack (both also gated by AGC_ON), comparator pull-downs,
+       loop-disable tie
 
 The proportional tail runs through the hold. A tail switched at the release kicked VKR by
 about 30 mV at 5 uA, and the preset follower tracks VKR whatever the proportional path puts
@@ -328,6 +329,19 @@ there. The follower's mirrors are turned off at their gates when HOLDC falls, so
 charge on VK. Its tail node rises about 0.3 V when the tail opens and lifts VKR through XB1's
 gate; XCQ takes the same charge back from VKR on the falling HOLDC. The kick left on VKR at the
 release is 13 mV at 5 uA and 50 mV at 1.6 nA, where it decays within a fifth of a cycle.
+
+Loop disable
+------------
+
+With AGC_ON low the loop is open once the core runs: a transmission gate (XSO, XSOP) ties VK to
+VKR while RUN is high, the integrator's tail and the attack are switched off (XTS2, XAS3), and the
+proportional pair's detector input is switched from IDET to IR (XPG1, XPG2), so the pair stays
+balanced and VKR no longer follows the amplitude. The core then runs at k for VK = VKR, which
+clips at tt (the openloop and disable benches). Through reset, standby and every hold the tie is
+open and the preset follower sets VK as with the loop on. A tie that closed whenever AGC_ON was
+low held C_AGC at a VKR near VSS through the reset after power-up, and one nfet with its gate at
+VDD hardly conducted at 1.1 V (Design failures, Loop still acting with AGC_EN low, and Start from
+0 V released far under the preset).
 
 Standby
 -------
@@ -370,9 +384,13 @@ Fast attack and clamp
 
 A core that starts clipped, or a preset well above what the core needs, leaves the loop far from
 its operating point, and the integrator alone moves VK at 9 I_B/256 on 24 pF. A current comparator
-(IDET/8 against 1.2 IR/8, about 1.35 IR with its mirror errors) switches a further 3 I_B/32 onto
-VK while the detector reads above that level, so VK falls up to 3.7 times faster. It is off while the
-core is held, at the loop's operating point and in the agcstep reference steps (10%).
+(IDET/8 against 1.2 IR/8, about 1.35 IR with its mirror errors) switches a further 3 I_B/48 onto
+VK while the detector reads above that level, so VK falls up to 2.8 times faster. It is off while the
+core is held, at the loop's operating point and in the agcstep reference steps (10%). At
+3 I_B/32 it took a mismatched chip's VK some 15 mV under its unity point after the start's
+overshoot; the silent core's detector still reads 0.3 to 0.4 IR, so the integrator lifted VK back
+too slowly and the chip squegged. At 3 I_B/64 the amplitude at 200 kHz and ff_hot, which the
+attack sets there, rose over 1.1 uA (Design failures, Sample 12 of top squegs).
 
 The upper clamp takes twice the integrator's current off VK above VCLH, which sits on a replica
 of the VKR stack at 1/64 of its W/L: 2 n V_T ln 64, 0.3 V, above a silent VKR in weak inversion,

@@ -132,6 +132,14 @@ of the output DC loop's plan (doc/output_dc_loop.rst) by one reader who had the 
 the plan and the netlists that it changes, worked its cases by hand and checked some in small
 decks of the stage's parts, not of the whole circuit. The built loop carries their fixes.
 
+DR34 to DR36 are faults found in runs of the whole circuit. Their fixes in yq_agc were read
+before they were built by one reader who had only the specification and a page on the changed
+loop, worked cases by hand and ran nothing. Of its five findings, one changed the circuit (the
+preset now gates the release with the loop disabled too), one is the miss that powerup shows
+(the follower's slew of C_AGC from 0 V), and three were not taken: the comparator's branches
+sit at half the tail each at the preset, not at 4/7; the attack at 3 I_B/48 was run on both of
+its failing cases; and the disable rows count from the fall of HOLDC, not of HOLD.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -336,3 +344,21 @@ decks of the stage's parts, not of the whole circuit. The built loop carries the
      - minor
      - RP drives the pair device on VS. VS - VREF is n V_T ln(IBX / mean X), +25 to -19 mV.
      - every bench (a wrong sign latches the stage)
+   * - DR34
+     - After a start overshoot the attack (3 I_B/32) took a mismatched chip's VK 15 mV under its
+       unity point; its silent detector reads 0.4 IR, so VK recovered too slowly: it squegged.
+     - serious
+     - Attack at 3 I_B/48.
+     - top_mismatch_amp; amp_200k at ff_hot
+   * - DR35
+     - Power-up with EN high: the disable tie held C_AGC at a VKR near VSS through reset, and the
+       core was released 0.96 V under its preset and stayed silent.
+     - serious
+     - The tie closes only while the core runs with AGC_ON low.
+     - powerup, powerup_en
+   * - DR36
+     - With AGC_EN low a weak tie, the integrator and the attack still acted: VK 48 mV off VKR,
+       and ASTEP raised the amplitude 9.6%.
+     - minor
+     - Transmission-gate tie; integrator, attack and proportional input switched by AGC_ON.
+     - disable, disable_run

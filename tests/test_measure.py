@@ -313,6 +313,91 @@ def test_top_needs_hold_release(tmp_path):
     assert_fails("top", path, "hold: no release after the EN edge")
 
 
+# POWERUP
+
+def powerup_case(tmp_path, envelope, start_at=1.7e-6, release_at=6e-6, preset_v=0.012, cycles=200,
+                 frequency=5e6):
+    period = 1 / frequency
+    time = time_grid(release_at + cycles * period, period, seed=5)
+    running = np.clip((time - release_at) / period, 0, None)
+    wave = np.where(time > release_at, envelope(running) * np.sin(2 * np.pi * running), 0.0)
+    vkr = np.full_like(time, 1.1)
+    columns = {"time": time, "iouti": wave, "ioutq": 0.5 * wave,
+               "start": np.where(time >= start_at, 1.8, 0.0),
+               "hold": np.where(time >= release_at, 0.0, 1.8),
+               "vk": vkr + np.where(time < release_at + 2 * period, preset_v, preset_v - 0.02), "vkr": vkr}
+    return write_waves(tmp_path / "waves.txt", columns)
+
+
+def test_powerup_counts_from_start(tmp_path):
+    # HOLD falls 21.5 cycles after the start edge, and the 2 % band is reached 20 cycles later
+    tau = 20 / math.log(50)
+    path = powerup_case(tmp_path, lambda cycles: 1e-6 * (1 - np.exp(-cycles / tau)))
+    figures = measured("powerup", path)
+    assert names(figures) == ["f_mhz", "release_cycles", "preset_mv", "settle_cycles", "amp_ua", "amp_ua"]
+    assert values(figures, "release_cycles")[0] == pytest.approx(21.5, abs=0.01)
+    assert values(figures, "preset_mv")[0] == pytest.approx(12.0, abs=0.5)
+    assert values(figures, "settle_cycles")[0] == pytest.approx(41.5, abs=0.3)
+    assert values(figures, "amp_ua") == pytest.approx([1.0, 0.5], abs=2e-3)
+
+
+def test_powerup_preset_far_below(tmp_path):
+    # VK released 0.56 V under VKR, and a core that is still growing at the end gives no count
+    path = powerup_case(tmp_path, lambda cycles: 1e-8 * (1 + cycles), preset_v=-0.56)
+    code, figures, stderr = run("powerup", path)
+    assert code != 0
+    assert names(figures) == ["f_mhz", "release_cycles", "preset_mv"]
+    assert values(figures, "preset_mv")[0] == pytest.approx(-560.0, abs=0.5)
+    assert "not within" in stderr
+
+
+def test_powerup_needs_start_edge(tmp_path):
+    path = powerup_case(tmp_path, lambda cycles: 1e-6 * np.ones_like(cycles), start_at=1.0)
+    assert_fails("powerup", path, "start: never switches")
+
+
+def test_powerup_needs_release_after_start(tmp_path):
+    path = powerup_case(tmp_path, lambda cycles: 1e-6 * np.ones_like(cycles), start_at=7e-6)
+    assert_fails("powerup", path, "hold: no release after the start edge")
+
+
+# DISABLE
+
+def disable_case(tmp_path, deviation_v=0.0, step_gain=1.0, release_at=4e-6, astep_at=20e-6,
+                 frequency=5e6, stop=40e-6):
+    period = 1 / frequency
+    time = time_grid(stop, period, seed=9)
+    envelope = np.where(time < astep_at, 1e-6, 1e-6 * step_gain)
+    wave = np.where(time > release_at, envelope * np.sin(2 * np.pi * frequency * time), 0.0)
+    vkr = np.full_like(time, 1.1)
+    # the preset's 12 mV while held, then the tie, with one excursion at 30 us
+    excursion = np.where(np.abs(time - 30e-6) < 0.5e-6, deviation_v, 0.0)
+    vk = vkr + np.where(time < release_at, 0.012, 0.0) + excursion
+    columns = {"time": time, "iouti": wave, "ioutq": 0.5 * wave,
+               "astep": np.where(time >= astep_at, 1.8, 0.0),
+               "hold": np.where(time >= release_at, 0.0, 1.8), "vk": vk, "vkr": vkr}
+    return write_waves(tmp_path / "waves.txt", columns)
+
+
+def test_disable_tied_and_flat(tmp_path):
+    figures = measured("disable", disable_case(tmp_path))
+    assert names(figures) == ["vk_dev_mv", "astep_pct"]
+    assert values(figures, "vk_dev_mv")[0] == pytest.approx(0.0, abs=1e-6)
+    assert values(figures, "astep_pct")[0] == pytest.approx(0.0, abs=0.2)
+
+
+def test_disable_loop_still_acting(tmp_path):
+    # VK 48 mV away from VKR and an amplitude that follows a 10 % reference step
+    figures = measured("disable", disable_case(tmp_path, deviation_v=-0.048, step_gain=1.1))
+    assert values(figures, "vk_dev_mv")[0] == pytest.approx(48.0, abs=0.01)
+    assert values(figures, "astep_pct")[0] == pytest.approx(10.0, abs=0.3)
+
+
+def test_disable_needs_step_after_release(tmp_path):
+    path = disable_case(tmp_path, astep_at=3e-6)
+    assert_fails("disable", path, "astep: no rising edge after the last HOLD release")
+
+
 # AGCSTEP
 
 def step_response(elapsed, overshoot, natural_cycles=40):

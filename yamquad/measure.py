@@ -17,6 +17,7 @@ QUAD_CYCLES = 10
 SETTLE_BAND = 0.02
 MIN_STEP = 0.01            # of the initial amplitude, smallest amplitude step that is judged
 LOGIC_SWING_V = 0.5
+TIE_SETTLE = 1e-6         # s after the last HOLD release before VK is judged against VKR
 VDS_COLUMNS = tuple(f"vds_{device}_{cell}" for cell in "ab" for device in ("qr", "qy", "qo2", "qo1"))
 
 
@@ -252,7 +253,7 @@ def logic_edges(time, signal, name, vdd):
 # KINDS
 
 def settled_time(cycles, enable_edge):
-    """Start of the first cycle after the EN edge from which every cycle stays in the settle band."""
+    """Start of the first cycle after the EN (or start) edge from which every cycle stays in the settle band."""
     after = np.nonzero(cycles.edges[:-1] >= enable_edge)[0]
     if len(after) < FINAL_CYCLES:
         raise SignalError(f"{cycles.name}: {len(after)} cycles after the EN edge, {FINAL_CYCLES} needed")
@@ -385,6 +386,56 @@ def measure(kind, waves, vdd=None):
         else:
             figures.append(("f_khz", in_phase.frequency() / 1e3))
 
+    elif kind == "powerup":
+        # A start from 0 V: the settle count runs from the rising edge of the start column (RST_N
+        # where EN is tied high, else EN), and VK - VKR is read where HOLDC falls.
+        rising, _ = logic_edges(time, waves.column("start"), "start", vdd)
+        if not len(rising):
+            raise SignalError("start: no rising edge")
+        start = rising[0]
+        cycles = Cycles(time, waves.column("iouti"), "iouti")
+        quadrature = Cycles(time, waves.column("ioutq"), "ioutq")
+        frequency = cycles.frequency()
+        figures.append(("f_mhz", frequency / 1e6))
+        _, released = logic_edges(time, waves.column("hold"), "hold", vdd)
+        released = released[released > start]
+        if not len(released):
+            raise SignalError("hold: no release after the start edge")
+        figures.append(("release_cycles", (released[0] - start) * frequency))
+        difference = waves.column("vk") - waves.column("vkr")
+        figures.append(("preset_mv", 1000 * float(np.interp(released[0], time, difference))))
+        try:
+            settled = settled_time(cycles, start)
+            settled_time(quadrature, start)
+        except SignalError as error:
+            return figures, error
+        figures.append(("settle_cycles", (settled - start) * frequency))
+        for phase in (cycles, quadrature):
+            figures.append(("amp_ua", phase.final_amplitude() * 1e6))
+
+    elif kind == "disable":
+        # With AGC_EN low, VK must stay on VKR from TIE_SETTLE after the last HOLD release, and a
+        # step of the reference must leave the amplitude where it was.
+        _, released = logic_edges(time, waves.column("hold"), "hold", vdd)
+        if not len(released):
+            raise SignalError("hold: no release")
+        after = time >= released[-1] + TIE_SETTLE
+        rising, _ = logic_edges(time, waves.column("astep"), "astep", vdd)
+        if not len(rising) or rising[0] <= released[-1] + TIE_SETTLE:
+            raise SignalError("astep: no rising edge after the last HOLD release")
+        if np.count_nonzero(after) < 2:
+            raise SignalError("vk: fewer than two time points after the last HOLD release")
+        difference = waves.column("vk")[after] - waves.column("vkr")[after]
+        figures.append(("vk_dev_mv", 1000 * float(np.max(np.abs(difference)))))
+        cycles = Cycles(time, waves.column("iouti"), "iouti")
+        stops = cycles.edges[1:]
+        before = cycles.amplitudes[stops <= rising[0]]
+        if len(before) < FINAL_CYCLES:
+            raise SignalError(f"iouti: {len(before)} cycles before the ASTEP edge, {FINAL_CYCLES} needed")
+        initial = np.mean(before[-FINAL_CYCLES:])
+        final = cycles.final_amplitude()
+        figures.append(("astep_pct", 100 * (final / initial - 1)))
+
     elif kind == "outstage":
         phases = [Cycles(time, waves.column(name), name) for name in ("iouti", "ioutq")]
         for cycles in phases:
@@ -439,7 +490,7 @@ def measure(kind, waves, vdd=None):
     return figures, None
 
 
-KINDS = ("top", "osc2m", "amp", "outstage", "openloop", "agcstep", "modes")
+KINDS = ("top", "osc2m", "amp", "outstage", "openloop", "agcstep", "modes", "powerup", "disable")
 
 
 def main(argv=None):
