@@ -27,7 +27,9 @@ current. A reset between the stretches is not possible, because the Icarus image
 process.
 
 Times are wall times of one run in the CI run of commit 660a1e8 (extracted core, eight runs at
-once on eight cores), from the run folders' times; the ranges span the corners and samples.
+once on eight cores), from the run folders' times; the ranges span the corners and samples. The
+powerup and disable benches' times come from the CI run of commit 97ff8c7, which shared the cores
+with other runs for its first 40 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +44,26 @@ once on eight cores), from the run folders' times; the ranges span the corners a
      - f_mhz, settle_cycles, release_cycles, dc_ua, start_peak_ua, vds_margin_mv,
        vds_margin_start_mv, amp_ua (each phase once settled)
      - 6.0 to 7.6 min
+   * - powerup
+     - 5 uA on divide-by-1 from 0 V: the supply ramped in 1 us through 0.5 Ohm and 2 nH with
+       100 pF on the chip, no initial condition (uic), RST_N released at 1.7 us, EN tied high,
+       45 us; ITUNE and IREF from sources with 100 MOhm and 1 pF (benches/powerup.inc)
+     - f_mhz, release_cycles, preset_mv (VK - VKR at the release), settle_cycles from RST_N,
+       amp_ua
+     - 6 to 7 min
+   * - powerup_en
+     - the same start with EN raised 2 us after the RST_N release, 47 us
+     - the same, settle_cycles from EN
+     - 7 min
+   * - disable
+     - the same start with AGC_EN low and EN tied high, ASTEP up at 25 us, 45 us
+     - vk_dev_mv (largest abs(VK - VKR) from 1 us after the release), astep_pct (the amplitude's
+       change after ASTEP)
+     - 10 min
+   * - disable_run
+     - as top, AGC_EN falls at 24 us while the loop runs and ASTEP rises at 44 us, 64 us
+     - the same
+     - 12 min
    * - osc2m
      - tuned to 2 MHz on divide-by-1, 130 us
      - amp_ua, thd_pct, quad_err_deg, f_mhz, dc_ua, start_peak_ua

@@ -352,13 +352,13 @@ its failing cases; and the disable rows count from the fall of HOLDC, not of HOL
      - top_mismatch_amp; amp_200k at ff_hot
    * - DR35
      - Power-up with EN high: the disable tie held C_AGC at a VKR near VSS through reset, and the
-       core was released 0.96 V under its preset and stayed silent.
+       core was released some 0.8 V under VKR and stayed silent.
      - serious
      - The tie closes only while the core runs with AGC_ON low.
      - powerup, powerup_en
    * - DR36
-     - With AGC_EN low a weak tie, the integrator and the attack still acted: VK 48 mV off VKR,
-       and ASTEP raised the amplitude 9.6%.
+     - With AGC_EN low a weak tie, the integrator and the attack still acted: VK up to 26 mV off
+       VKR, and ASTEP raised the amplitude 10.7%.
      - minor
      - Transmission-gate tie; integrator, attack and proportional input switched by AGC_ON.
      - disable, disable_run

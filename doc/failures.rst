@@ -373,7 +373,20 @@ and agcstep runs, gave amp200k 1.113 and 1.118 uA at ff_hot, over the 1.1 uA of 
 the full attack holds (1.05 uA in the CI run of 660a1e8): at ff_hot the attack, not the
 integrator, ends each rise of the amplitude (Attack holding the amplitude at ff_hot), so a weaker
 attack raises it. The squeg needs a mend that leaves the attack's level at ff_hot alone, or an
-integrator whose offset at ff_hot is found and removed first. The row stays in signoff/pending.
+integrator whose offset at ff_hot is found and removed first.
+
+Fix: the attack's tail at 3 I_B/48. Copies of the decks that signoff writes (the project's
+.spiceinit in each run folder, drawn core) give, at 3 I_B/48: top sample 12 at tt settles in 168
+cycles at 0.82 and 0.78 uA after one more burst, in which the core falls to 0.3 uA and does not
+die; amp200k at ff_hot 1.084 and 1.085 uA and amp5m at ff_hot 1.079 and 1.087 uA, under 1.1; the
+nominal top at ff_hot settles in 84.8 cycles. An attack graded with the detector's excess over
+1.45 IR (a mirror of the excess driving the attack's switch, up to the same tail) was run first,
+in copies without that .spiceinit: it settled sample 12 but put amp200k at ff_hot at 0.74 uA,
+because on divide-by-16 its current at the threshold, which does not scale with I_B, outweighs the
+integrator's tail there; it was not kept. `signoff sim signoff/yamquad.toml top --corner tt
+--samples 20` on the fixed circuit (commit 97ff8c7, drawn core) settles all 20 samples, in 44 to
+150 cycles, at 0.68 to 1.32 uA; sample 12 settles in 125 cycles at 0.71 and 0.68 uA (its
+agc devices draw other mismatch than in the copy above, because devices were added to yq_agc).
 
 Narrower forcing device for headroom
 ------------------------------------
@@ -847,8 +860,14 @@ the ff_hot deck at 7f961dd with VK, VKR, IDET, IR and the attack's switch writte
 2 us windows from 60 to 130 us, shows why: VK sits 32 mV under VKR, V(IDET) sits 16 to 19 mV
 over V(IR), and the attack's switch turns on about once every 8 us. The integrator balances
 with the detector well over its reference, near the attack's level, so the attack, not the
-integrator, ends each rise of the amplitude. The integrator's offset at ff_hot is not measured
-yet; its pair's drains, ML and VK, sit at different voltages. The function row holds at ff_hot
+integrator, ends each rise of the amplitude. A scratch deck of yq_agc alone (IT 1.25 uA, IR
+1 uA, VK held 12 mV over VKR, IDET swept) puts the integrator's balance at IDET = 1.12 IR at tt,
+0.96 at ss_cold, 1.07 at ss_hot and 1.34 at ff_hot, where ML sits 0.72 V over VK (0.27 V at tt):
+the pair's drains and the mirror's sides sit at different voltages. Cascodes on the pair with
+their gates on VKR and mirrors of l = 8 bring it to 1.00 to 1.06 in the same deck, but the offset
+now partly cancels the rectifier's own spread over the corners (amp5m reads 1.01 uA at ss_cold
+and 0.97 at tt with balances of 0.96 and 1.12), so removing it alone would spread amp_5m over the
+corners; it is not built. The function row holds at ff_hot
 with either figure; amp10k at ff_hot (1.86 to 1.90 uA in the CI run of 660a1e8) may share the
 cause.
 
@@ -875,9 +894,18 @@ shows a chip that starts late and then settles:
 The CI run of commit 64b5709, with the attack back at full width, gives the same in sample 18
 (0.015 uA peak to peak over 30 to 40 us) and figures in the other 19. The tuning stretch reads
 30 to 40 us and finds the core still silent. The chip oscillates and
-settles, but not within the stretch, and so not within the 100 cycles of the settle row. A preset
-that follows the halves' gain (preset_tracking) and a smaller kick on VKR at the release are the
-candidates; neither is built.
+settles, but not within the stretch, and so not within the 100 cycles of the settle row.
+
+A copy of its deck on commit 64b5709 (the project's .spiceinit in the run folder, VK and VKR
+written out apart) shows the release: VKR rises by 20 mV (0.952 to 0.972 V) as HOLDC falls and
+relaxes over about 3 us, so VK - VKR goes from 12.5 mV to 5.5 mV under zero, and the kicked core
+(0.27 uA) dies within 3 us; VK - VKR then climbs at about 0.7 mV/us and is about 21 mV at 38 us.
+The same copy at 3 I_B/48 gives the same. On commit 97ff8c7 (`signoff sim signoff/yamquad.toml
+osc2m --corner tt --samples 20`, drawn core) sample 18 still quits in the stretch, and the other
+19 give 1.23 to 14.7 degrees at 0.55 to 1.44 uA. The 2 MHz setting's integrator tail (9 I_B/256
+at about 1 uA) lifts C_AGC by at most 1.5 mV/us, and this chip needs VK some 24 mV over a silent
+VKR, twice the preset's step. A smaller kick on VKR alone leaves it under that point; a preset
+that follows the halves' gain (preset_tracking) is the candidate, and it is not built.
 
 With the attack at half width, sample 20 starts clipped and is still clipped from 30 to 40 us,
 so its stretch reads the clipped core's period and tunes it to 1.70 MHz; with the full attack
@@ -885,3 +913,59 @@ so its stretch reads the clipped core's period and tunes it to 1.70 MHz; with th
 fall far under VKR (Sample 20 clipped at 2 MHz beyond the steering range); in the same run its
 output stays clipped for about 30 to 35 us after each EN, and it settles at 1.36 and 0.77 uA
 with 10.6 and 12.2% THD. VK was not written out in that run.
+
+Start from 0 V released far under the preset
+--------------------------------------------
+
+A start from 0 V at the top setting (powerup: the supply ramped in 1 us through 0.5 Ohm and 2 nH
+with 100 pF on the chip, no initial condition, RST_N released at 1.7 us, EN tied high) did not
+oscillate within 45 us. A copy of that deck on the circuit before the fix (tt, drawn core, VK and
+VKR written out) shows why: through reset AGC_ON is low, and the loop-disable tie, closed whenever
+AGC_ON was low, held VK and C_AGC (24 pF) at VKR. VKR, which the standby leg lifts with about
+0.2 uA, then carried C_AGC with it and both crawled up from VSS at about 6 mV/us. When HOLD fell,
+the preset follower's input pair sat far below its range, its comparator read the starved tail as
+ready, and the timer alone released the core at about 7.3 us with VK some 0.8 V under VKR (0.96 V
+once VKR had settled); the integrator then lifts VK at about 6 mV/us, and the core is still
+silent at the end of the run.
+
+Fix: the tie closes only while the core runs with AGC_ON low (Loop still acting with AGC_EN low).
+Through reset and every hold the follower alone presets VK, and VKR comes up on the standby leg
+without C_AGC. Copies of the powerup deck on the fixed circuit (tt and the three other corners)
+release the core with VK 24 to 29 mV over VKR at the fall of HOLDC. In the CI run of commit
+97ff8c7 (drawn core) powerup settles in 114.9 cycles from RST_N at tt, 75.2 at ss_cold, 108.2 at
+ss_hot and 115.1 at ff_hot, and powerup_en at tt 101.6 cycles after EN. The start is now set by
+the follower's slew of C_AGC from 0 V: VKR is up about 2.3 us after the RST_N release, the
+follower lifts VK at about 0.36 V/us and overshoots its preset by about 80 mV, and the hold ends
+about 6.3 us after RST_N, against some 2 us for a start from standby. powerup_settle and
+powerup_en_settle stay in signoff/pending. Output mirrors of sixteen in the follower (slew about
+0.7 V/us) rang by up to 200 mV after the slew; they released the core later at tt (115.5 cycles)
+and at ff_hot with VK some 35 mV under VKR, and were not kept.
+
+A controller whose synchronizers fill while the reset is released, so that a pin held through
+reset is seen on the sequencer's first clock, two clocks earlier, was run in the same copies: it
+moved the release by about one cycle, because the follower's slew, not the controller, sets it,
+and it was not kept.
+
+Loop still acting with AGC_EN low
+---------------------------------
+
+With AGC_EN low the amplitude loop went on regulating. The tie was one nfet_01v8 with its gate at
+VDD and its body at VSS between two nodes near 1.1 V, which hardly conducts, while the
+integrator's tail and the fast attack were gated by RUN alone. In copies of the disable benches
+on that circuit (figures below) ASTEP still raised the amplitude by 10.7% after AGC_EN fell, and
+from power-up the integrator and the attack pulled VK and VKR together down to 0.17 V. The
+openloop bench prints only the amplitude, which does not tell a disabled loop from a regulating
+one.
+
+Fix: a transmission gate ties VK to VKR while the core runs with AGC_ON low; the integrator's tail
+and the attack each get a series switch on AGC_ON, and the proportional pair's detector input is
+switched to IR, so nothing of the loop moves VK or VKR. The preset now gates the release with
+AGC_ON low as well, so the tie closes on a preset C_AGC. The rows disable_tie, disable_astep,
+disable_run_tie and disable_run_astep (signoff/yamquad.toml) read the largest |VK - VKR| from 1 us
+after the release and the amplitude's change after ASTEP, from power-up (disable) and with AGC_EN
+dropped while the loop runs (disable_run), and disable_vkr reads VKR at the end of the power-up
+run. Copies of both decks at tt (drawn core): on the circuit before the fix, from power-up VK and
+VKR sat together at 0.17 V, pulled down by the integrator and the attack, and the core clipped at
+2.4 uA; after AGC_EN fell VK ended 15 mV under VKR (25.8 mV at most) and ASTEP raised the
+amplitude by 10.7%. On the fixed circuit: 1.76 mV, VKR at 1.118 V and -0.19% from power-up, and
+2.21 mV and -0.45% after AGC_EN falls; the open core clips at about 2.0 uA.

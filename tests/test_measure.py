@@ -381,8 +381,9 @@ def disable_case(tmp_path, deviation_v=0.0, step_gain=1.0, release_at=4e-6, aste
 
 def test_disable_tied_and_flat(tmp_path):
     figures = measured("disable", disable_case(tmp_path))
-    assert names(figures) == ["vk_dev_mv", "astep_pct"]
+    assert names(figures) == ["vk_dev_mv", "vkr_v", "astep_pct"]
     assert values(figures, "vk_dev_mv")[0] == pytest.approx(0.0, abs=1e-6)
+    assert values(figures, "vkr_v")[0] == pytest.approx(1.1, abs=1e-6)
     assert values(figures, "astep_pct")[0] == pytest.approx(0.0, abs=0.2)
 
 

@@ -18,6 +18,7 @@ SETTLE_BAND = 0.02
 MIN_STEP = 0.01            # of the initial amplitude, smallest amplitude step that is judged
 LOGIC_SWING_V = 0.5
 TIE_SETTLE = 1e-6         # s after the last HOLD release before VK is judged against VKR
+VKR_WINDOW = 2e-6         # s at the end of a disable run over which VKR is averaged
 VDS_COLUMNS = tuple(f"vds_{device}_{cell}" for cell in "ab" for device in ("qr", "qy", "qo2", "qo1"))
 
 
@@ -414,8 +415,9 @@ def measure(kind, waves, vdd=None):
             figures.append(("amp_ua", phase.final_amplitude() * 1e6))
 
     elif kind == "disable":
-        # With AGC_EN low, VK must stay on VKR from TIE_SETTLE after the last HOLD release, and a
-        # step of the reference must leave the amplitude where it was.
+        # With AGC_EN low, VK must stay on VKR from TIE_SETTLE after the last HOLD release, VKR
+        # where the preset core puts it (vkr_v, its mean over the last VKR_WINDOW), and a step of
+        # the reference must leave the amplitude where it was.
         _, released = logic_edges(time, waves.column("hold"), "hold", vdd)
         if not len(released):
             raise SignalError("hold: no release")
@@ -427,6 +429,7 @@ def measure(kind, waves, vdd=None):
             raise SignalError("vk: fewer than two time points after the last HOLD release")
         difference = waves.column("vk")[after] - waves.column("vkr")[after]
         figures.append(("vk_dev_mv", 1000 * float(np.max(np.abs(difference)))))
+        figures.append(("vkr_v", float(time_mean(time, waves.column("vkr"), time[-1] - VKR_WINDOW, time[-1]))))
         cycles = Cycles(time, waves.column("iouti"), "iouti")
         stops = cycles.edges[1:]
         before = cycles.amplitudes[stops <= rising[0]]
