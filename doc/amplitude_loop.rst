@@ -336,8 +336,9 @@ Loop disable
 With AGC_ON low the loop is open once the core runs: a transmission gate (XSO, XSOP) ties VK to
 VKR while RUN is high, the integrator's tail and the attack are switched off (XTS2, XAS3), and the
 proportional pair's detector input is switched from IDET to IR (XPG1, XPG2), so the pair stays
-balanced and VKR no longer follows the amplitude. The core then runs at k for VK = VKR, which
-clips at tt (the openloop and disable benches). Through reset, standby and every hold the tie is
+balanced and VKR no longer follows the amplitude. The core then runs at k for VK = VKR: in
+the disable benches at 5 uA it clips at about 2 uA, and in openloop at 2 MHz one phase clips at
+tt and the core dies at ss_cold (CI run of 97ff8c7). Through reset, standby and every hold the tie is
 open and the preset follower sets VK as with the loop on. A tie that closed whenever AGC_ON was
 low held C_AGC at a VKR near VSS through the reset after power-up, and one nfet with its gate at
 VDD hardly conducted at 1.1 V (Design failures, Loop still acting with AGC_EN low, and Start from
